@@ -1,0 +1,55 @@
+* kagtac frame rig: models, netlists, supplies, references, cclk, rst_n and the macro with its loads
+.include ../build/xschem/bias.spice
+.include ../build/xschem/isrc_p.spice
+.include ../build/xschem/isrc_n.spice
+.include ../build/xschem/integ.spice
+.include ../build/xschem/ota.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/dac_array.spice
+.include ../spice/edge_path.spice
+.include ../spice/tac_core.spice
+.include ../spice/tac.spice
+.include ../spice/sar_adc.spice
+.include ../spice/sar_io.spice
+.include ../spice/kagtac.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include sg13g2_stdcell.spice
+.param vdd=1.2
+.param tck=62.5n t0=1.135u tf=1u tr=30p
+
+* Supplies and references
+* Everything starts from zero, so the OTA, CMFB and bias come up from uncharged capacitors.
+vdda vdda 0 pwl(0 0 300n {vdd})
+vddd vddd 0 pwl(0 0 300n {vdd})
+vssa vssa 0 0
+vssd vssd 0 0
+iref 0 iref pwl(0 0 300n 10u)
+riref iref 0 100meg
+vref vref_src 0 pwl(0 0 300n 0.4)
+rref vref_src vref 10
+
+* Clocks and reset
+vcclk cclk_src 0 pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck})
+rcclk cclk_src cclk 50
+vrst rst_src 0 pwl(0 0 1.02u 0 {1.02u+tr} {vdd})
+rrst rst_src rst_n 50
+
+xdut vdda vssa vddd vssd iref vref clk q1 q2 selq qrise mode1 mode0 clk_off clk_offd cclk rst_n arm
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid kagtac
+
+* Output loads
+cl9 code9 0 10f
+cl8 code8 0 10f
+cl7 code7 0 10f
+cl6 code6 0 10f
+cl5 code5 0 10f
+cl4 code4 0 10f
+cl3 code3 0 10f
+cl2 code2 0 10f
+cl1 code1 0 10f
+cl0 code0 0 10f
+clv valid 0 10f
+cla arm 0 10f
+

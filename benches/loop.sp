@@ -1,0 +1,169 @@
+kagtac OTA loop gain in the transfer configuration
+
+.param vdd=1.2
+.param dv=0
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../build/xschem/ota.spice
+
+* supplies, bias current and vcm divider
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Iref ibias vssa 10u
+Rref ibias vssa 100meg
+XRcm1 vdda vcm vssa rppd w=0.5e-6 l=194.3e-6 m=1 b=0
+XRcm2 vcm vssa vssa rppd w=0.5e-6 l=194.3e-6 m=1 b=0
+XCcm vcm vssa cap_cmim w=57.7e-6 l=57.7e-6 m=1
+
+* transfer phase
+Vrs rsd vssa 0
+Rrs rsd rs 50
+Vrsb rsbd vssa {vdd}
+Rrsb rsbd rsb 50
+
+Xota vdda vssa xinp xinn outp outn vcm ibias rs rsb ota
+
+* loop break between each virtual ground and its OTA input
+Vbrp xinn vgp dc 0 ac 0
+Ibrp vssa xinn dc 0 ac 0
+Vbrn xinp vgn dc 0 ac 0
+Ibrn vssa xinp dc 0 ac 0
+
+* common-mode injection at the outputs
+Icmp vssa outp dc 0 ac 0
+Icmn vssa outn dc 0 ac 0
+
+* DC point: inputs at mid-rail, outputs at mid-rail plus dv
+Vhin hin vssa {vdd/2}
+Lhgp vgp hin 1e12
+Lhgn vgn hin 1e12
+Vhop hop vssa {vdd/2+dv}
+Vhon hon vssa {vdd/2-dv}
+Lhop outp hop 1e12
+Lhon outn hon 1e12
+
+* p side: C_H through its switch, C_pre plate at vref, C_F, DAC bottom plates
+XRhp vgp chp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
+XCHp chp vssa cap_cmim w=46.85e-6 l=46.85e-6 m=1
+XCPp vgp prep cap_cmim w=14.09e-6 l=14.09e-6 m=1
+Vprep prepd vssa 0.4
+Rprep prepd prep 50
+XCFp vgp outp cap_cmim w=20.6e-6 l=20.6e-6 m=1
+XRtp outp dacp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
+XCDp vssa dacp cap_cmim w=37.8e-6 l=37.8e-6 m=1
+XPvgp vgp vssa cparasitic C=30f
+XPchp chp vssa cparasitic C=30f
+XPprep prep vssa cparasitic C=30f
+XPoutp outp vssa cparasitic C=94f
+XPdacp dacp vssa cparasitic C=215f
+
+* n side
+XRhn vgn chn vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
+XCHn chn vssa cap_cmim w=46.85e-6 l=46.85e-6 m=1
+XCPn vgn pren cap_cmim w=14.09e-6 l=14.09e-6 m=1
+Vpren prend vssa 0.4
+Rpren prend pren 50
+XCFn vgn outn cap_cmim w=20.6e-6 l=20.6e-6 m=1
+XRtn outn dacn vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
+XCDn vssa dacn cap_cmim w=37.8e-6 l=37.8e-6 m=1
+XPvgn vgn vssa cparasitic C=30f
+XPchn chn vssa cparasitic C=30f
+XPpren pren vssa cparasitic C=30f
+XPoutn outn vssa cparasitic C=94f
+XPdacn dacn vssa cparasitic C=215f
+
+.control
+* differential loop, voltage injection
+alter vbrp acmag=1
+alter vbrn acmag=1
+alter @vbrn[acphase]=180
+ac dec 20 1 1g
+let xdm = v(xinn) - v(xinp)
+let tv = -(v(vgp) - v(vgn)) / xdm
+let adm = (v(outp) - v(outn)) / (v(xinp) - v(xinn))
+meas ac a0_mid_db find vdb(adm) at=10
+echo "a0_mid_db = $&a0_mid_db"
+
+* differential loop, current injection
+alter vbrp acmag=0
+alter vbrn acmag=0
+alter ibrp acmag=1
+alter ibrn acmag=1
+alter @ibrn[acphase]=180
+ac dec 20 1 1g
+let iy = i(vbrp) - i(vbrn)
+let ti = iy / (2 - iy)
+let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdm_db = db(tdm)
+let tdm_ph = cph(tdm) * 180 / pi
+meas ac ugf_dm when tdm_db=0 fall=1
+meas ac ph_dm find tdm_ph at=ugf_dm
+let pm_dm_deg = 180 + ph_dm
+let ugf_dm_mhz = ugf_dm / 1e6
+echo "pm_dm_deg = $&pm_dm_deg"
+echo "ugf_dm_mhz = $&ugf_dm_mhz"
+alter ibrp acmag=0
+alter ibrn acmag=0
+
+* common-mode loop: output admittances with and without extra load on the control node
+alter icmp acmag=1
+alter icmn acmag=1
+ac dec 20 1 1g
+let va = (v(outp) + v(outn)) / 2
+let ca = v(xota.ctl)
+let cwire = @c.xota.xcwc.c1[capacitance]
+set cwire = $&cwire
+alter c.xota.xcwc.c1 capacitance = 10p
+ac dec 20 1 1g
+let vb = (v(outp) + v(outn)) / 2
+let cb = v(xota.ctl)
+alter c.xota.xcwc.c1 capacitance = $cwire
+let yk = j(2 * pi * frequency) * (10p - $cwire)
+let det = ac3.va * cb - vb * ac3.ca
+let ys = yk * cb * ac3.ca / (vb * ac3.ca - ac3.va * cb)
+let yout = 2 * (cb - ac3.ca) / det
+let gfb = 2 * (ac3.va - vb) / det
+let h = ac3.ca / ac3.va
+let tcm = (gfb + ys) * h / (yout - ys * h)
+let tcm_db = db(tcm)
+let tcm_ph = cph(tcm) * 180 / pi
+meas ac ugf_cm when tcm_db=0 fall=1
+meas ac ph_cm find tcm_ph at=ugf_cm
+let pm_cm_deg = 180 + ph_cm
+let ugf_cm_mhz = ugf_cm / 1e6
+echo "pm_cm_deg = $&pm_cm_deg"
+echo "ugf_cm_mhz = $&ugf_cm_mhz"
+alter icmp acmag=0
+alter icmn acmag=0
+
+* open-loop gain at the ends of the output swing
+alterparam dv=0.2
+reset
+alter vbrp acmag=1
+alter vbrn acmag=1
+alter @vbrn[acphase]=180
+ac lin 1 10 10
+let a_hi = (v(outp) - v(outn)) / (v(xinp) - v(xinn))
+let a0_hi_db = db(a_hi)
+alterparam dv=-0.2
+reset
+alter vbrp acmag=1
+alter vbrn acmag=1
+alter @vbrn[acphase]=180
+ac lin 1 10 10
+let a_lo = (v(outp) - v(outn)) / (v(xinp) - v(xinn))
+let a0_lo_db = db(a_lo)
+let a0_db = ac1.a0_mid_db
+if ac5.a0_hi_db[0] < a0_db
+  let a0_db = ac5.a0_hi_db[0]
+end
+if a0_lo_db[0] < a0_db
+  let a0_db = a0_lo_db[0]
+end
+echo "a0_hi_db = $&ac5.a0_hi_db"
+echo "a0_lo_db = $&a0_lo_db"
+echo "a0_db = $&a0_db"
+.endc
+
+.end

@@ -1,0 +1,165 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -200 -380 0 0 {name=p2 lab=vssa}
+C {iopin.sym} -200 -360 0 0 {name=p3 lab=chp}
+C {iopin.sym} -200 -340 0 0 {name=p4 lab=chn}
+C {iopin.sym} -200 -320 0 0 {name=p5 lab=vgp}
+C {iopin.sym} -200 -300 0 0 {name=p6 lab=vgn}
+C {iopin.sym} -200 -280 0 0 {name=p7 lab=outp}
+C {iopin.sym} -200 -260 0 0 {name=p8 lab=outn}
+C {ipin.sym} -200 -240 0 0 {name=p9 lab=vref}
+C {ipin.sym} -200 -220 0 0 {name=p10 lab=sh}
+C {ipin.sym} -200 -200 0 0 {name=p11 lab=shb}
+C {ipin.sym} -200 -180 0 0 {name=p12 lab=rs}
+C {ipin.sym} -200 -160 0 0 {name=p13 lab=rsb}
+C {ipin.sym} -200 -140 0 0 {name=p14 lab=pre}
+C {ipin.sym} -200 -120 0 0 {name=p15 lab=preb}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CHP model=cap_cmim w=46.9u l=46.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l16 lab=chp}
+C {lab_pin.sym} 200 30 0 0 {name=l17 lab=vssa}
+T {C_H 3.3 pF: 77 mV top-plate swing for 2.3 ns at -10% MIM} 160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CHN model=cap_cmim w=46.9u l=46.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l18 lab=chn}
+C {lab_pin.sym} 400 30 0 0 {name=l19 lab=vssa}
+T {C_H 3.3 pF, matched to CHP} 360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MHPN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 620 -30 0 1 {name=l20 lab=chp}
+C {lab_pin.sym} 620 30 0 1 {name=l21 lab=vgp}
+C {lab_pin.sym} 580 0 0 0 {name=l22 lab=sh}
+C {lab_pin.sym} 620 0 0 1 {name=l23 lab=vssa}
+T {C_H switch, long channel: under 3 kohm at mid-rail at ss_cold} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MHPP l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {lab_pin.sym} 820 -30 0 1 {name=l24 lab=vgp}
+C {lab_pin.sym} 820 30 0 1 {name=l25 lab=chp}
+C {lab_pin.sym} 780 0 0 0 {name=l26 lab=shb}
+C {lab_pin.sym} 820 0 0 1 {name=l27 lab=vdda}
+T {PMOS half of the C_H switch} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MHNN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 1020 -30 0 1 {name=l28 lab=chn}
+C {lab_pin.sym} 1020 30 0 1 {name=l29 lab=vgn}
+C {lab_pin.sym} 980 0 0 0 {name=l30 lab=sh}
+C {lab_pin.sym} 1020 0 0 1 {name=l31 lab=vssa}
+T {C_H switch, N side} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MHNP l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {lab_pin.sym} 1220 -30 0 1 {name=l32 lab=vgn}
+C {lab_pin.sym} 1220 30 0 1 {name=l33 lab=chn}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=shb}
+C {lab_pin.sym} 1220 0 0 1 {name=l35 lab=vdda}
+T {PMOS half, N side} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CFP model=cap_cmim w=20.66u l=20.66u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l36 lab=vgp}
+C {lab_pin.sym} 1400 30 0 0 {name=l37 lab=outp}
+T {C_F 0.64 pF sets the 2.5 ps step with I = 100 uA; bottom plate on the output} 1360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CFN model=cap_cmim w=20.66u l=20.66u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l38 lab=vgn}
+C {lab_pin.sym} 1600 30 0 0 {name=l39 lab=outn}
+T {C_F, N side} 1560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MRPN l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {lab_pin.sym} 1820 -30 0 1 {name=l40 lab=vgp}
+C {lab_pin.sym} 1820 30 0 1 {name=l41 lab=outp}
+C {lab_pin.sym} 1780 0 0 0 {name=l42 lab=rs}
+C {lab_pin.sym} 1820 0 0 1 {name=l43 lab=vssa}
+T {C_F reset switch, long channel for mid-rail at ss_cold} 1760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MRPP l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {lab_pin.sym} 2020 -30 0 1 {name=l44 lab=outp}
+C {lab_pin.sym} 2020 30 0 1 {name=l45 lab=vgp}
+C {lab_pin.sym} 1980 0 0 0 {name=l46 lab=rsb}
+C {lab_pin.sym} 2020 0 0 1 {name=l47 lab=vdda}
+T {PMOS half of the reset switch} 1960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MRNN l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {lab_pin.sym} 220 220 0 1 {name=l48 lab=vgn}
+C {lab_pin.sym} 220 280 0 1 {name=l49 lab=outn}
+C {lab_pin.sym} 180 250 0 0 {name=l50 lab=rs}
+C {lab_pin.sym} 220 250 0 1 {name=l51 lab=vssa}
+T {C_F reset switch, N side} 160 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MRNP l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {lab_pin.sym} 420 220 0 1 {name=l52 lab=outn}
+C {lab_pin.sym} 420 280 0 1 {name=l53 lab=vgn}
+C {lab_pin.sym} 380 250 0 0 {name=l54 lab=rsb}
+C {lab_pin.sym} 420 250 0 1 {name=l55 lab=vdda}
+T {PMOS half, N side} 360 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP model=cap_cmim w=14.24u l=14.24u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 220 0 0 {name=l56 lab=vgp}
+C {lab_pin.sym} 600 280 0 0 {name=l57 lab=platep}
+T {C_pre 0.304 pF = 0.475 C_F: output starts 25 LSB above -vref} 560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN model=cap_cmim w=14.24u l=14.24u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 220 0 0 {name=l58 lab=vgn}
+C {lab_pin.sym} 800 280 0 0 {name=l59 lab=platen}
+T {C_pre, N side} 760 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MPP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1020 220 0 1 {name=l60 lab=platep}
+C {lab_pin.sym} 1020 280 0 1 {name=l61 lab=vref}
+C {lab_pin.sym} 980 250 0 0 {name=l62 lab=preb}
+C {lab_pin.sym} 1020 250 0 1 {name=l63 lab=vssa}
+T {P plate on vref before transfer} 960 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MPP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 220 0 1 {name=l64 lab=platep}
+C {lab_pin.sym} 1220 280 0 1 {name=l65 lab=vssa}
+C {lab_pin.sym} 1180 250 0 0 {name=l66 lab=pre}
+C {lab_pin.sym} 1220 250 0 1 {name=l67 lab=vssa}
+T {P plate to vssa at transfer, pulling outp up} 1160 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MPN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1420 220 0 1 {name=l68 lab=platen}
+C {lab_pin.sym} 1420 280 0 1 {name=l69 lab=vssa}
+C {lab_pin.sym} 1380 250 0 0 {name=l70 lab=preb}
+C {lab_pin.sym} 1420 250 0 1 {name=l71 lab=vssa}
+T {N plate on vssa before transfer} 1360 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=MPN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1620 220 0 1 {name=l72 lab=platen}
+C {lab_pin.sym} 1620 280 0 1 {name=l73 lab=vref}
+C {lab_pin.sym} 1580 250 0 0 {name=l74 lab=pre}
+C {lab_pin.sym} 1620 250 0 1 {name=l75 lab=vssa}
+T {N plate to vref at transfer, pulling outn down} 1560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1800 220 0 0 {name=l76 lab=chp}
+C {lab_pin.sym} 1800 280 0 0 {name=l77 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 220 0 0 {name=l78 lab=chn}
+C {lab_pin.sym} 2000 280 0 0 {name=l79 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 470 0 0 {name=l80 lab=vgp}
+C {lab_pin.sym} 200 530 0 0 {name=l81 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 470 0 0 {name=l82 lab=vgn}
+C {lab_pin.sym} 400 530 0 0 {name=l83 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CW5 model=cparasitic C=64f spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=l84 lab=outp}
+C {lab_pin.sym} 600 530 0 0 {name=l85 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW6 model=cparasitic C=64f spiceprefix=X}
+C {lab_pin.sym} 800 470 0 0 {name=l86 lab=outn}
+C {lab_pin.sym} 800 530 0 0 {name=l87 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW7 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l88 lab=platep}
+C {lab_pin.sym} 1000 530 0 0 {name=l89 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW8 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 0 {name=l90 lab=platen}
+C {lab_pin.sym} 1200 530 0 0 {name=l91 lab=vssa}

@@ -17,14 +17,19 @@
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2
-.param tck=62.5n t0=1.135u tf=1u tr=30p
+.param tck=62.5n t0=697.5n tf=1u tr=30p
 
 * Supplies and references
 * Everything starts from zero, so the OTA, CMFB and bias come up from uncharged capacitors.
-vdda vdda 0 pwl(0 0 300n {vdd})
-vddd vddd 0 pwl(0 0 300n {vdd})
-vssa vssa 0 0
-vssd vssd 0 0
+* 0.1 ohm supply leads, so the comparator's switching current meets a real source
+vdda vdda_src 0 pwl(0 0 300n {vdd})
+rdda vdda_src vdda 0.1
+vddd vddd_src 0 pwl(0 0 300n {vdd})
+rddd vddd_src vddd 0.1
+vssa vssa_src 0 0
+rssa vssa_src vssa 0.1
+vssd vssd_src 0 0
+rssd vssd_src vssd 0.1
 iref 0 iref pwl(0 0 300n 10u)
 riref iref 0 100meg
 vref vref_src 0 pwl(0 0 300n 0.4)
@@ -33,7 +38,7 @@ rref vref_src vref 10
 * Clocks and reset
 vcclk cclk_src 0 pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck})
 rcclk cclk_src cclk 50
-vrst rst_src 0 pwl(0 0 1.02u 0 {1.02u+tr} {vdd})
+vrst rst_src 0 pwl(0 0 600n 0 {600n+tr} {vdd})
 rrst rst_src rst_n 50
 
 xdut vdda vssa vddd vssd iref vref clk q1 q2 selq qrise mode1 mode0 clk_off clk_offd cclk rst_n arm

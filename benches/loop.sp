@@ -25,16 +25,17 @@ Rrsb rsbd rsb 50
 Xota vdda vssa xinp xinn outp outn vcm ibias rs rsb ota
 
 * loop break between each virtual ground and its OTA input
-Vbrp xinn vgp dc 0 ac 0
-Ibrp vssa xinn dc 0 ac 0
-Vbrn xinp vgn dc 0 ac 0
-Ibrn vssa xinp dc 0 ac 0
+Vbrp xinp vgp dc 0 ac 0
+Ibrp vssa xinp dc 0 ac 0
+Vbrn xinn vgn dc 0 ac 0
+Ibrn vssa xinn dc 0 ac 0
 
 * common-mode injection at the outputs
 Icmp vssa outp dc 0 ac 0
 Icmn vssa outn dc 0 ac 0
 
 * DC point: inputs at mid-rail, outputs at mid-rail plus dv
+* The inductors hold it and are open circuits from 10 Hz up.
 Vhin hin vssa {vdd/2}
 Lhgp vgp hin 1e12
 Lhgn vgn hin 1e12
@@ -43,13 +44,15 @@ Vhon hon vssa {vdd/2-dv}
 Lhop outp hop 1e12
 Lhon outn hon 1e12
 
-* p side: C_H through its switch, C_pre plate at vref, C_F, DAC bottom plates
+* p side: C_H through its switch, C_pre, C_F with its open reset switch, DAC bottom plates
 XRhp vgp chp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
 XCHp chp vssa cap_cmim w=46.85e-6 l=46.85e-6 m=1
 XCPp vgp prep cap_cmim w=14.09e-6 l=14.09e-6 m=1
-Vprep prepd vssa 0.4
+Vprep prepd vssa 0
 Rprep prepd prep 50
 XCFp vgp outp cap_cmim w=20.6e-6 l=20.6e-6 m=1
+XMRpn vgp rs outp vssa sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRpp vgp rsb outp vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRtp outp dacp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
 XCDp vssa dacp cap_cmim w=37.8e-6 l=37.8e-6 m=1
 XPvgp vgp vssa cparasitic C=30f
@@ -58,13 +61,15 @@ XPprep prep vssa cparasitic C=30f
 XPoutp outp vssa cparasitic C=94f
 XPdacp dacp vssa cparasitic C=215f
 
-* n side
+* n side, its C_pre plate at vref
 XRhn vgn chn vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
 XCHn chn vssa cap_cmim w=46.85e-6 l=46.85e-6 m=1
 XCPn vgn pren cap_cmim w=14.09e-6 l=14.09e-6 m=1
 Vpren prend vssa 0.4
 Rpren prend pren 50
 XCFn vgn outn cap_cmim w=20.6e-6 l=20.6e-6 m=1
+XMRnn vgn rs outn vssa sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRnp vgn rsb outn vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRtn outn dacn vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
 XCDn vssa dacn cap_cmim w=37.8e-6 l=37.8e-6 m=1
 XPvgn vgn vssa cparasitic C=30f
@@ -78,10 +83,10 @@ XPdacn dacn vssa cparasitic C=215f
 alter vbrp acmag=1
 alter vbrn acmag=1
 alter @vbrn[acphase]=180
-ac dec 20 1 1g
-let xdm = v(xinn) - v(xinp)
+ac dec 20 10 1g
+let xdm = v(xinp) - v(xinn)
 let tv = -(v(vgp) - v(vgn)) / xdm
-let adm = (v(outp) - v(outn)) / (v(xinp) - v(xinn))
+let adm = (v(outp) - v(outn)) / (v(xinn) - v(xinp))
 meas ac a0_mid_db find vdb(adm) at=10
 echo "a0_mid_db = $&a0_mid_db"
 
@@ -91,13 +96,13 @@ alter vbrn acmag=0
 alter ibrp acmag=1
 alter ibrn acmag=1
 alter @ibrn[acphase]=180
-ac dec 20 1 1g
+ac dec 20 10 1g
 let iy = i(vbrp) - i(vbrn)
 let ti = iy / (2 - iy)
 let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdm_db = db(tdm)
 let tdm_ph = cph(tdm) * 180 / pi
-meas ac ugf_dm when tdm_db=0 fall=1
+meas ac ugf_dm when tdm_db=0 fall=last
 meas ac ph_dm find tdm_ph at=ugf_dm
 let pm_dm_deg = 180 + ph_dm
 let ugf_dm_mhz = ugf_dm / 1e6
@@ -106,16 +111,19 @@ echo "ugf_dm_mhz = $&ugf_dm_mhz"
 alter ibrp acmag=0
 alter ibrn acmag=0
 
-* common-mode loop: output admittances with and without extra load on the control node
+* common-mode loop
+* The control node has no pin, so the loop is broken there by extraction. Two runs with
+* the wire load on ctl at its own value and at 10 pF give the two-port from the outputs
+* to ctl, and the loop gain with ctl as the break point follows from it.
 alter icmp acmag=1
 alter icmn acmag=1
-ac dec 20 1 1g
+ac dec 20 10 1g
 let va = (v(outp) + v(outn)) / 2
 let ca = v(xota.ctl)
 let cwire = @c.xota.xcwc.c1[capacitance]
 set cwire = $&cwire
 alter c.xota.xcwc.c1 capacitance = 10p
-ac dec 20 1 1g
+ac dec 20 10 1g
 let vb = (v(outp) + v(outn)) / 2
 let cb = v(xota.ctl)
 alter c.xota.xcwc.c1 capacitance = $cwire
@@ -128,7 +136,7 @@ let h = ac3.ca / ac3.va
 let tcm = (gfb + ys) * h / (yout - ys * h)
 let tcm_db = db(tcm)
 let tcm_ph = cph(tcm) * 180 / pi
-meas ac ugf_cm when tcm_db=0 fall=1
+meas ac ugf_cm when tcm_db=0 fall=last
 meas ac ph_cm find tcm_ph at=ugf_cm
 let pm_cm_deg = 180 + ph_cm
 let ugf_cm_mhz = ugf_cm / 1e6
@@ -144,7 +152,7 @@ alter vbrp acmag=1
 alter vbrn acmag=1
 alter @vbrn[acphase]=180
 ac lin 1 10 10
-let a_hi = (v(outp) - v(outn)) / (v(xinp) - v(xinn))
+let a_hi = (v(outp) - v(outn)) / (v(xinn) - v(xinp))
 let a0_hi_db = db(a_hi)
 alterparam dv=-0.2
 reset
@@ -152,14 +160,14 @@ alter vbrp acmag=1
 alter vbrn acmag=1
 alter @vbrn[acphase]=180
 ac lin 1 10 10
-let a_lo = (v(outp) - v(outn)) / (v(xinp) - v(xinn))
+let a_lo = (v(outp) - v(outn)) / (v(xinn) - v(xinp))
 let a0_lo_db = db(a_lo)
 let a0_db = ac1.a0_mid_db
-if ac5.a0_hi_db[0] < a0_db
-  let a0_db = ac5.a0_hi_db[0]
+if ac5.a0_hi_db < a0_db
+  let a0_db = ac5.a0_hi_db
 end
-if a0_lo_db[0] < a0_db
-  let a0_db = a0_lo_db[0]
+if a0_lo_db < a0_db
+  let a0_db = a0_lo_db
 end
 echo "a0_hi_db = $&ac5.a0_hi_db"
 echo "a0_lo_db = $&a0_lo_db"

@@ -1,90 +1,5 @@
-* kagtac measure: power-up, a discarded hold frame, then offset, slope and six intervals at 1 MS/s
+* kagtac measure: power-up, a discarded hold frame, then offset, slope and six intervals at 1 MS/s with q1 falling
 .include frame_rig.spice
-
-* Frame grid
-* cclk rises at 10 ns + n*62.5 ns. rst_n rises at 1.02 us, the synchroniser lets the
-* counter start at the edge of 1.135 us, so frame k (k = 1 is the hold frame) starts
-* at t0 + (k-1) us and arm rises there.
-.param ta=20n
-.param t2={t0+1*tf+ta} t3={t0+2*tf+ta} t4={t0+3*tf+ta} t5={t0+4*tf+ta}
-.param t6={t0+5*tf+ta} t7={t0+6*tf+ta} t8={t0+7*tf+ta} t9={t0+8*tf+ta}
-.param tslope=1.6n d4=0.1n d5=0.5n d6=1.0n d7=1.4n d8=1.8n d9=2.0n
-
-* Memory edges, q1 falling
-vclk clk_src 0 pwl(0 0
-+ {t4} 0 {t4+tr} {vdd} {t4+10n} {vdd} {t4+10n+tr} 0
-+ {t5} 0 {t5+tr} {vdd} {t5+10n} {vdd} {t5+10n+tr} 0
-+ {t6} 0 {t6+tr} {vdd} {t6+10n} {vdd} {t6+10n+tr} 0
-+ {t7} 0 {t7+tr} {vdd} {t7+10n} {vdd} {t7+10n+tr} 0
-+ {t8} 0 {t8+tr} {vdd} {t8+10n} {vdd} {t8+10n+tr} 0
-+ {t9} 0 {t9+tr} {vdd} {t9+10n} {vdd} {t9+10n+tr} 0)
-rclk clk_src clk 50
-vq1 q1_src 0 pwl(0 0 300n {vdd}
-+ {t4+d4} {vdd} {t4+d4+tr} 0 {t4+200n} 0 {t4+200n+tr} {vdd}
-+ {t5+d5} {vdd} {t5+d5+tr} 0 {t5+200n} 0 {t5+200n+tr} {vdd}
-+ {t6+d6} {vdd} {t6+d6+tr} 0 {t6+200n} 0 {t6+200n+tr} {vdd}
-+ {t7+d7} {vdd} {t7+d7+tr} 0 {t7+200n} 0 {t7+200n+tr} {vdd}
-+ {t8+d8} {vdd} {t8+d8+tr} 0 {t8+200n} 0 {t8+200n+tr} {vdd}
-+ {t9+d9} {vdd} {t9+d9+tr} 0 {t9+200n} 0 {t9+200n+tr} {vdd})
-rq1 q1_src q1 50
-vq2 q2_src 0 pwl(0 0 300n {vdd})
-rq2 q2_src q2 50
-
-* Characterisation edges: offset (frame 2, no delay) and slope (frame 3)
-vcoff coff_src 0 pwl(0 0
-+ {t2} 0 {t2+tr} {vdd} {t2+10n} {vdd} {t2+10n+tr} 0
-+ {t3} 0 {t3+tr} {vdd} {t3+10n} {vdd} {t3+10n+tr} 0)
-rcoff coff_src clk_off 50
-vcoffd coffd_src 0 pwl(0 0 300n {vdd}
-+ {t2} {vdd} {t2+tr} 0 {t2+200n} 0 {t2+200n+tr} {vdd}
-+ {t3+tslope} {vdd} {t3+tslope+tr} 0 {t3+200n} 0 {t3+200n+tr} {vdd})
-rcoffd coffd_src clk_offd 50
-
-* Static pins; mode moves in the middle of the frame before
-vsel selq_src 0 0
-rsel selq_src selq 50
-vqr qrise_src 0 0
-rqr qrise_src qrise 50
-vm0 m0_src 0 pwl(0 0 {t2-500n} 0 {t2-500n+tr} {vdd} {t3-500n} {vdd} {t3-500n+tr} 0)
-rm0 m0_src mode0 50
-vm1 m1_src 0 pwl(0 0 {t3-500n} 0 {t3-500n+tr} {vdd} {t4-500n} {vdd} {t4-500n+tr} 0)
-rm1 m1_src mode1 50
-
-.csparam vdd={vdd} t0={t0} tf={tf} tck={tck}
-
-.control
-save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn
-+ vdda#branch vddd#branch vref#branch iref
-tran 0.1n 10.24u uic
-let vout = v(xdut.outn) - v(xdut.outp)
-let half = vdd / 2
-
-* Per frame: valid pulse, the code after it, integrator output at the sample and a cycle before
-foreach k 2 3 4 5 6 7 8 9
-  let tstart = t0 + ($k - 1) * tf
-  let tnext = tstart + tf
-  let tread = tnext + 1.5 * tck
-  let tsample = tstart + 6 * tck - 0.3n
-  let tbefore = tsample - tck
-  meas tran valid_f$k max v(valid) from=$&tnext to=$&tread
-  let code = 0
-  foreach b 9 8 7 6 5 4 3 2 1 0
-    meas tran bit$b find v(code$b) at=$&tread
-    let code = code * 2 + (bit$b > half)
-  end
-  echo "code_f$k = $&code"
-  meas tran vs_f$k find vout at=$&tsample
-  meas tran vb_f$k find vout at=$&tbefore
-end
-
-* Power over the eight measured frames
-let tpa = t0 + tf
-let tpb = t0 + 9 * tf
-meas tran ia avg vdda#branch from=$&tpa to=$&tpb
-meas tran id avg vddd#branch from=$&tpa to=$&tpb
-meas tran ir avg vref#branch from=$&tpa to=$&tpb
-meas tran viref avg v(iref) from=$&tpa to=$&tpb
-let power_uw = (-(ia + id) * vdd - ir * 0.4 + 10u * viref) * 1e6
-echo "power_uw = $&power_uw"
-.endc
+.param rise=0 sel=0
+.include measure_frames.spice
 .end

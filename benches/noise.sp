@@ -2,6 +2,8 @@
 .include ../build/xschem/bias.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
+.include ../build/xschem/integ.spice
+.include ../build/xschem/ota.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -11,20 +13,37 @@
 vdda vdda 0 {vdd}
 iref 0 iref dc 10u ac 1
 riref iref 0 100meg
-xbias vdda 0 iref vbp vcp vbn vcn vcm vcmd iota bias
-riota vdda iota 50k
-xsource vdda vbp vcp 0 vdda chp 0 isrc_p
-xsink 0 vbn vcn vdda 0 chn vdda isrc_n
+xbias vdda 0 iref vdda vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
+xsource vdda 0 vbp vcp vswp vdda chp isrc_p
+xsink vdda 0 vbn vcn vswn 0 chn isrc_n
 
 * C_H top plates held at vcm through current sensors
 vhold hold 0 {vdd/2}
 vsp chp hold 0
 vsn hold chn 0
 
-* Source plus sink charge is what the differential output sees, so both currents add
-fsp 0 sense vsp 1
-fsn 0 sense vsn 1
-rsense sense 0 1g
+* Source plus sink charge is what the differential output sees, so both currents add,
+* through current-controlled sources that make no noise of their own
+hsp halfway 0 vsp 1
+hsn sense halfway vsn 1
+
+* Integrator in transfer: C_H on the virtual grounds, reset open
+* The 1 TH inductors hold the DC point and are open from 1 Hz up; they make no noise.
+vref vref 0 0.4
+vhi hi 0 {vdd}
+vlo lo 0 0
+xinteg vdda 0 thp thn vgp vgn outp outn vref hi lo lo hi hi lo integ
+xota vdda 0 vgp vgn outp outn vcm iota lo hi ota
+* DAC bottom plates through their tracking switches, as the sample sees the output
+xtrackp outp dacp 0 rppd w=1u l=5.53u m=1 b=0
+xtrackn outn dacn 0 rppd w=1u l=5.53u m=1 b=0
+xdacp dacp 0 cap_cmim w=37.8u l=37.8u m=1
+xdacn dacn 0 cap_cmim w=37.8u l=37.8u m=1
+vcmhold cmhold 0 {vdd/2}
+lgp vgp cmhold 1t
+lgn vgn cmhold 1t
+lop outp cmhold 1t
+lon outn cmhold 1t
 
 .csparam vdd={vdd}
 
@@ -37,12 +56,34 @@ setplot noise1
 * Window of 2 ns: charge noise is S_i(f) |sin(pi f T) / (pi f)|^2 integrated over f
 let window = 2n
 let f = frequency
-let si = (onoise_spectrum / 1g)^2
+let si = onoise_spectrum^2
 let h = sin(pi * f * window) / (pi * f)
 let density = si * h * h * f * ln(10) / 20
 let variance = mean(density) * length(density)
 let sources_ps = sqrt(variance) / op1.isum * 1e12
 echo "sources_ps = $&sources_ps"
-echo "isum_ua = $&op1.isum"
+set sources = $&sources_ps
+set slope = $&op1.isum
+
+* OTA, switches and passives in transfer, as the DAC arrays sample them
+noise v(dacn, dacp) iref dec 20 1k 100g
+setplot noise4
+let ota_volts = onoise_total
+let ota_ps = ota_volts / ($slope / 0.64p) * 1e12
+echo "ota_ps = $&ota_ps"
+
+* kT/C: auto-zero leaves 2kT C_H on each C_H and reset leaves kT C_F on each C_F.
+* The DAC's own kT/C is in the .noise above, through the tracking resistors. The
+* comparator is taken at its 0.15 mV budget, which no .noise run checks yet.
+let kt = 1.380649e-23 * (273.15 + 27)
+let slope_volts = $slope / 0.64p
+let hold_ps = sqrt(2 * 2 * kt * 3.3p) / $slope * 1e12
+let feedback_ps = sqrt(2 * kt * 0.64p) / $slope * 1e12
+let comparator_ps = 0.15m / slope_volts * 1e12
+echo "hold_ps = $&hold_ps"
+echo "feedback_ps = $&feedback_ps"
+echo "comparator_ps = $&comparator_ps"
+let timing_ps = sqrt($sources^2 + ota_ps^2 + hold_ps^2 + feedback_ps^2 + comparator_ps^2)
+echo "timing_ps = $&timing_ps"
 .endc
 .end

@@ -29,8 +29,13 @@ rrst rst_src rst_n 50
 * falling edge, as a comparator would, so every code is 1010101010 (682).
 vcmp cmp_src vssd pulse(0 {vdd} 51.25n 30p 30p {cycle-30p} {2*cycle})
 rcmp cmp_src cmp 50
+* Every frame saw a window and closed it in time
+vwopen wopen_src vssd {vdd}
+rwopen wopen_src wopen 50
+vwlive wlive_src vssd 0
+rwlive wlive_src wlive 50
 
-xdut vddd vssd cclk rst_n cmp arm sh shb rs rsb pre preb top topb trk trkb
+xdut vddd vssd cclk rst_n cmp wopen wlive arm sh shb rs rsb pre preb top topb trk trkb
 + hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
 + clkc code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar_io
 
@@ -89,15 +94,16 @@ let mid = vdd/2
 let c = cycle
 let f = frame2
 
-* Edges in frame 2, with the end of the hold frame before it
+* Edges in frame 2, with the end of the hold frame before it. The first rise of
+* sh and rs is their start-up level, which comes with the first cclk edge.
 meas tran arm_rise when v(arm)=mid rise=1
 meas tran arm_fall when v(arm)=mid fall=1
 meas tran sh_fall_hold when v(sh)=mid fall=1
-meas tran sh_rise when v(sh)=mid rise=1
+meas tran sh_rise when v(sh)=mid rise=2
 meas tran sh_fall when v(sh)=mid fall=2
 meas tran shb_rise when v(shb)=mid rise=2
 meas tran rs_fall_hold when v(rs)=mid fall=1
-meas tran rs_rise when v(rs)=mid rise=1
+meas tran rs_rise when v(rs)=mid rise=2
 meas tran rs_fall when v(rs)=mid fall=2
 meas tran pre_rise when v(pre)=mid rise=1
 meas tran pre_fall when v(pre)=mid fall=1
@@ -150,7 +156,7 @@ let off[25] = valid_rise - (f + 17*c)
 let off[26] = valid_fall - (f + 18*c)
 let off[27] = arm_rise3 - (f + 16*c)
 let late = abs(off) gt 2n
-let timing_errors = mean(late) * length(late)
+let timing_errors = floor(mean(late) * length(late) + 0.5)
 let worst_offset_ns = vecmax(abs(off)) * 1e9
 let mean_delay_ns = mean(off) * 1e9
 
@@ -160,7 +166,7 @@ let steps = length(high)
 let now = high[1, steps - 1]
 let before = high[0, steps - 2]
 let ups = now gt before
-let valid_count = mean(ups) * length(ups)
+let valid_count = floor(mean(ups) * length(ups) + 0.5)
 let first_valid_us = valid_rise * 1e6
 let at = valid_rise + c/2
 meas tran b9 find v(code9) at=$&at
@@ -186,7 +192,7 @@ let bits[8] = b8
 let bits[9] = b9
 let weights = vector(10)
 let weights = 2^weights
-let first_code = mean((bits gt mid) * weights) * 10
+let first_code = floor(mean((bits gt mid) * weights) * 10 + 0.5)
 
 print valid_count first_valid_us first_code timing_errors worst_offset_ns mean_delay_ns
 .endc

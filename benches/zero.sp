@@ -26,7 +26,8 @@ rm1 m1_src mode1 50
 
 .control
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn
-tran 0.1n 3.24u uic
+let tend = t0 + 2 * tf + 1.6 * tck
+tran 1n $&tend uic
 let vout = v(xdut.outn) - v(xdut.outp)
 let half = vdd / 2
 let tread = t0 + 2 * tf + 1.5 * tck
@@ -34,7 +35,7 @@ let tsample = t0 + tf + 6 * tck - 0.3n
 let code = 0
 foreach b 9 8 7 6 5 4 3 2 1 0
   meas tran bit$b find v(code$b) at=$&tread
-  let code = code * 2 + (bit$b > half)
+  let code = code * 2 + (bit$b gt half)
 end
 echo "code = $&code"
 

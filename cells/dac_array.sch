@@ -35,6 +35,7 @@ C {ipin.sym} -400 -40 0 0 {name=p28 lab=dn2}
 C {ipin.sym} -400 -20 0 0 {name=p29 lab=dn1}
 C {ipin.sym} -400 0 0 0 {name=p30 lab=dn0}
 T {Binary cap_cmim array with bottom-plate sampling, one side of the SAR DAC} -400 -700 0 0 0.2 0.2 {}
+T {top plate to vcm while top is high} -300 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
@@ -55,6 +56,7 @@ C {sg13g2_pr/cap_cpara.sym} 960 0 0 0 {name=C1 model=cparasitic C=10f spiceprefi
 C {lab_pin.sym} 960 -30 0 0 {name=l9 lab=tp}
 C {lab_pin.sym} 960 30 0 0 {name=l10 lab=vssa}
 T {top-plate wiring inside the array} 940 50 0 0 0.2 0.2 {}
+T {one row a bit: unit caps, bottom-plate load, tracking TG, vref and vssa switches} -300 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C3 model=cap_cmim w=1.18e-6 l=1.18e-6 m=512 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l11 lab=tp}
 C {lab_pin.sym} 0 330 0 0 {name=l12 lab=b9}
@@ -108,6 +110,7 @@ C {lab_pin.sym} 500 570 0 1 {name=l35 lab=in}
 C {lab_pin.sym} 500 630 0 1 {name=l36 lab=b8}
 C {lab_pin.sym} 460 600 0 0 {name=l37 lab=trk}
 C {lab_pin.sym} 500 600 0 1 {name=l38 lab=vssa}
+T {same TG on every bottom plate} 460 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 600 0 0 {name=M12 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
@@ -122,6 +125,7 @@ C {lab_pin.sym} 980 570 0 1 {name=l43 lab=vref}
 C {lab_pin.sym} 980 630 0 1 {name=l44 lab=b8}
 C {lab_pin.sym} 940 600 0 0 {name=l45 lab=up8}
 C {lab_pin.sym} 980 600 0 1 {name=l46 lab=vssa}
+T {halves with the weight down to a 0.5u floor} 940 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -129,6 +133,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l47 lab=b8}
 C {lab_pin.sym} 1220 630 0 1 {name=l48 lab=vssa}
 C {lab_pin.sym} 1180 600 0 0 {name=l49 lab=dn8}
 C {lab_pin.sym} 1220 600 0 1 {name=l50 lab=vssa}
+T {halves with the weight down to a 0.3u floor} 1180 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C15 model=cap_cmim w=1.18e-6 l=1.18e-6 m=128 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l52 lab=b7}
@@ -377,7 +382,7 @@ C {lab_pin.sym} 1220 2700 0 1 {name=l190 lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=C57 model=cap_cmim w=1.18e-6 l=1.18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2970 0 0 {name=l191 lab=tp}
 C {lab_pin.sym} 0 3030 0 0 {name=l192 lab=b0}
-T {bit 0, 1 units} -20 3050 0 0 0.2 0.2 {}
+T {bit 0, one unit of 1.18 um square, about 2.09 fF} -20 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 3000 0 0 {name=C58 model=cparasitic C=2.21f spiceprefix=X}
 C {lab_pin.sym} 240 2970 0 0 {name=l193 lab=b0}
 C {lab_pin.sym} 240 3030 0 0 {name=l194 lab=vssa}
@@ -438,6 +443,7 @@ C {lab_pin.sym} 1220 3330 0 1 {name=l224 lab=vssa}
 C {lab_pin.sym} 1180 3300 0 0 {name=l225 lab=trkb}
 C {lab_pin.sym} 1220 3300 0 1 {name=l226 lab=vssa}
 T {dummy held at vssa through the conversion} 1180 3350 0 0 0.2 0.2 {}
+T {bus wiring} -300 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=C199 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 3570 0 0 {name=l227 lab=in}
 C {lab_pin.sym} 0 3630 0 0 {name=l228 lab=vssa}

@@ -59,11 +59,11 @@ C {lab_pin.sym} 1220 30 0 1 {name=l33 lab=chn}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=shb}
 C {lab_pin.sym} 1220 0 0 1 {name=l35 lab=vdda}
 T {PMOS half, N side} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CFP model=cap_cmim w=20.66u l=20.66u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CFP model=cap_cmim w=20.52u l=20.52u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l36 lab=vgp}
 C {lab_pin.sym} 1400 30 0 0 {name=l37 lab=outp}
-T {C_F 0.64 pF sets the 2.5 ps step with I = 100 uA; bottom plate on the output} 1360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CFN model=cap_cmim w=20.66u l=20.66u m=1 spiceprefix=X}
+T {C_F 0.635 pF sets the 2.5 ps step at tt with every gain term; bottom plate on the output} 1360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CFN model=cap_cmim w=20.52u l=20.52u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l38 lab=vgn}
 C {lab_pin.sym} 1600 30 0 0 {name=l39 lab=outn}
 T {C_F, N side} 1560 50 0 0 0.2 0.2 {}
@@ -99,11 +99,11 @@ C {lab_pin.sym} 420 280 0 1 {name=l53 lab=vgn}
 C {lab_pin.sym} 380 250 0 0 {name=l54 lab=rsb}
 C {lab_pin.sym} 420 250 0 1 {name=l55 lab=vdda}
 T {PMOS half, N side} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP model=cap_cmim w=14.24u l=14.24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP model=cap_cmim w=15.56u l=15.56u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l56 lab=vgp}
 C {lab_pin.sym} 600 280 0 0 {name=l57 lab=platep}
-T {C_pre 0.304 pF = 0.475 C_F: output starts 25 LSB above -vref} 560 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN model=cap_cmim w=14.24u l=14.24u m=1 spiceprefix=X}
+T {C_pre 0.366 pF = 0.576 C_F: takes 78 LSB back from the 320 ps window skew} 560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN model=cap_cmim w=15.56u l=15.56u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=l58 lab=vgn}
 C {lab_pin.sym} 800 280 0 0 {name=l59 lab=platen}
 T {C_pre, N side} 760 300 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ module sar_logic (
     input  logic       cclk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       wopen,
+    input  logic       wlive,
     output logic       arm,
     output logic       sh,
     output logic       rs,
@@ -121,6 +123,20 @@ module sar_logic (
         end
     end
 
+    // Window flags
+    // wlive is the window level without arm, so the edge that ends arm still
+    // sees it. wopen is held by the edge path until reset and is taken at 2.0.
+    logic none, over;
+
+    always_ff @(posedge cclk or negedge run)
+        if (!run) begin
+            none <= 1'b1;
+            over <= 1'b0;
+        end else begin
+            if (next_cycle == 4'd1) over <= wlive;
+            if (next_cycle == 4'd2) none <= !wopen;
+        end
+
     always_ff @(posedge cclk or negedge run)
         if (!run) begin
             bits  <= 10'd0;
@@ -131,7 +147,8 @@ module sar_logic (
         end else begin
             bits  <= next_bits;
             valid <= converting && cycle == 4'd0;
-            if (converting && cycle == 4'd0) code <= next_bits;
+            if (converting && cycle == 4'd0)
+                code <= over ? 10'h3ff : none ? 10'd0 : next_bits;
             if ((live && next_cycle >= 4'd7) || (converting && next_cycle == 4'd0)) begin
                 hi <= next_bits;
                 lo <= ~next_bits;

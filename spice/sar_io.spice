@@ -6,26 +6,32 @@
 * close to the cclk edge that the frame table names.
 .model sar_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=10p
 
-.subckt sar_io vddd vssd cclk rst_n cmp arm sh shb rs rsb pre preb top topb trk trkb hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 clkc code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+.subckt sar_io vddd vssd cclk rst_n cmp wopen wlive arm sh shb rs rsb pre preb top topb trk trkb hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 clkc code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 
 * Input buffers
 xin_cclk cclk_buf cclk vddd vssd sg13g2_buf_1
 xin_rst_n rst_n_buf rst_n vddd vssd sg13g2_buf_1
 xin_cmp cmp_buf cmp vddd vssd sg13g2_buf_1
+xin_wopen wopen_buf wopen vddd vssd sg13g2_buf_1
+xin_wlive wlive_buf wlive vddd vssd sg13g2_buf_1
 xw_cclk cclk vssd cparasitic c=20f
 xw_rst_n rst_n vssd cparasitic c=5f
 xw_cmp cmp vssd cparasitic c=20f
 xw_cclk_buf cclk_buf vssd cparasitic c=2f
 xw_rst_n_buf rst_n_buf vssd cparasitic c=2f
 xw_cmp_buf cmp_buf vssd cparasitic c=2f
+xw_wopen wopen vssd cparasitic c=10f
+xw_wlive wlive vssd cparasitic c=10f
+xw_wopen_buf wopen_buf vssd cparasitic c=2f
+xw_wlive_buf wlive_buf vssd cparasitic c=2f
 
 * Analog to digital
 * One threshold at mid-supply, so a slow edge never reads as unknown.
-ain [cclk_buf rst_n_buf cmp_buf] [d_cclk d_rst_n d_cmp] sar_in
+ain [cclk_buf rst_n_buf cmp_buf wopen_buf wlive_buf] [d_cclk d_rst_n d_cmp d_wopen d_wlive] sar_in
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Sequencer and SAR register
-alogic [d_cclk d_rst_n d_cmp] [d_arm d_sh d_rs d_pre d_top d_trk d_clkc d_hi9 d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo9 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sar_logic_cosim
+alogic [d_cclk d_rst_n d_cmp d_wopen d_wlive] [d_arm d_sh d_rs d_pre d_top d_trk d_clkc d_hi9 d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo9 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sar_logic_cosim
 
 * Digital to analog
 * The complements are inverted at the bridge, so a control and its complement leave

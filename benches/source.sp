@@ -1,0 +1,60 @@
+* kagtac source: bias chain with both steered sources, currents and switch-node stability
+.include ../build/xschem/bias.spice
+.include ../build/xschem/isrc_p.spice
+.include ../build/xschem/isrc_n.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2 on=1
+
+vdda vdda 0 {vdd}
+iref 0 iref 10u
+riref iref 0 100meg
+xbias vdda 0 iref vdda vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
+riota vdda iota 50k
+
+* Steering state: on=1 sends both currents to C_H, on=0 to the dumps
+* The pair gates sit at the bias block's switch levels when on
+esph sph 0 vol='on * v(vswp) + (1 - on) * v(vdda)'
+espd spd 0 vol='(1 - on) * v(vswp) + on * v(vdda)'
+esnh snh 0 vol='on * v(vswn)'
+esnd snd 0 vol='(1 - on) * v(vswn)'
+xsource vdda 0 vbp vcp sph spd chp isrc_p
+xsink vdda 0 vbn vcn snh snd chn isrc_n
+vchp chp 0 {vdd/2}
+vchn chn 0 {vdd/2}
+
+.csparam vdd={vdd}
+
+.control
+op
+let isource_ua = i(vchp) * 1e6
+let isink_ua = -i(vchn) * 1e6
+echo "isource_ua = $&isource_ua"
+echo "isink_ua = $&isink_ua"
+set isource = $&isource_ua
+set isink = $&isink_ua
+set xp_on = $&v(xsource.xp)
+set xn_on = $&v(xsink.xn)
+
+* Output resistance over the 77 mV top-plate swing of a 2.3 ns window
+alter vchp dc = $&vdd / 2 + 0.077
+alter vchn dc = $&vdd / 2 - 0.077
+op
+let rout_source_mohm = 0.077 / abs(i(vchp) * 1e6 - $isource)
+let rout_sink_mohm = 0.077 / abs(-i(vchn) * 1e6 - $isink)
+echo "rout_source_mohm = $&rout_source_mohm"
+echo "rout_sink_mohm = $&rout_sink_mohm"
+
+* Switch nodes with the current in the dumps
+alter vchp dc = $&vdd / 2
+alter vchn dc = $&vdd / 2
+alterparam on = 0
+reset
+op
+let xp_step_mv = abs(v(xsource.xp) - $xp_on) * 1000
+let xn_step_mv = abs(v(xsink.xn) - $xn_on) * 1000
+echo "xp_step_mv = $&xp_step_mv"
+echo "xn_step_mv = $&xn_step_mv"
+.endc
+.end

@@ -1,0 +1,45 @@
+Design notes
+============
+
+Failures met while designing kagtac, each with its cause and the fix that went in.
+
+Steering switch node stepped between the two branches
+------------------------------------------------------
+
+In the first current source each branch had its own cascode under a rail-to-rail switch, and the dump cascode drained straight into the opposite rail. The dump cascode then sat at a very different drain voltage from the C_H cascode, and a DC run of the ``source`` bench showed the switch node stepping by 7 mV (source) and 24 mV (sink) at tt when the current moved from C_H to the dump. With 100 fF on that node the step is a charge of 0.7 to 2.4 fC, or 7 to 24 ps, against the 5 ps of the parasitic row. Each dump now drains into a diode that sits near vcm, so both drains are close. This diode stayed in the final design.
+
+Charge surge at the start of every window
+-----------------------------------------
+
+With a cascode in each branch under a rail-to-rail switch, the source of the idle branch's cascode drifted down until that cascode cut off. Each window first refilled that node, so the current into C_H surged in the first 100 ps and then fell short for about half a nanosecond. The integrator bring-up with ideal 30 ps drives read 0.42 V/ns over the first 0.1 ns, 0.21 V/ns up to 0.5 ns and 0.30 V/ns beyond, which the two-point correction cannot remove. The source now follows the plan: one cascode under the source device, then a pair of saturated switches whose low gate level (vswp, and vswn for the sink) comes from the bias string 0.12 V beyond the cascode gate. No node floats while its branch is idle, and the same bring-up reads 0.307, 0.300 and 0.300 V/ns over 0.1 to 0.5, 0.5 to 1 and 1 to 2 ns. At tt the switch node steps by 0.5 mV (source) and 0.8 mV (sink) between the two branches.
+
+Bias current still settling in the measured frames
+--------------------------------------------------
+
+The gate-line low-pass filters (100 kohm, 4 pF, 0.4 us) start from the supply ramp, and one hold frame was not enough for them to settle. The first full measure run at tt showed the slope growing from frame to frame. A bypass switch across each filter resistor is now closed while rst_n is low, so the gate lines follow their diodes within nanoseconds during reset, and the filter only acts once the macro runs.
+
+Cascode bias too low at ss_hot
+------------------------------
+
+With the cascode-bias diodes at L = 1.5 um (PMOS) and 2 um (NMOS) the cascodes fell into triode at ss_hot, where the ``source`` bench showed the switch node stepping by 39 mV. The diodes run at a much lower current density than the cascodes, so their gate drive grows faster as mobility falls with temperature. Shortening the PMOS diode to L = 0.5 um brought the step at ss_hot down to 3 mV and 4.8 mV.
+
+Short windows lost in the window gate
+-------------------------------------
+
+The first edge path gated the two capture flops with an AND3, a buffer and NOR pair drivers. For a zero interval the flop outputs overlap for only about 108 ps at tt, and that chain did not pass a pulse so short (the gate reached about 0.5 V). In the whole converter the offset frame then read 26 codes while the normal frames extrapolated to about 75 codes at zero interval, an error of 126 ps after correction.
+
+Measure bench too slow for the CPU budget
+-----------------------------------------
+
+The first measure deck ran ``tran 0.1n``, and ngspice takes the print step as its largest time step, so quiet stretches ran at 0.1 ns and a 10 us run did not finish in 30 minutes. With a 1 ns print step and ``reltol=5e-4`` the run at tt takes about 17 CPU minutes.
+
+Timing noise over the 2 ps limit
+--------------------------------
+
+The noise bench adds the windowed noise of the bias chain and both sources (from .noise, flicker included, 100 Hz up), the OTA and switch noise in transfer as the DAC samples it, 2kT C_H of auto-zero on each side, kT C_F of reset and the comparator at its 0.15 mV budget. These attempts were made at tt, each run with ``signoff sim signoff/kagtac.toml noise --corner tt``:
+
+1. OTA noise taken at the OTA outputs, integrated to 100 GHz with no DAC in the way: 2.69 ps. That band is wider than what the DAC samples.
+2. OTA noise taken across the DAC arrays behind their 1.5 kohm tracking switches, as the sample sees it: 2.085 ps.
+3. Gate-line filter capacitors raised from 4 pF to 10 pF: 2.053 ps. The source term fell only from 1.14 to 1.10 ps, because its largest part is the white noise of the source and sink devices between 10 MHz and 1 GHz, which the window passes and no gate filter reaches.
+
+The row stays open at 2.05 ps. The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the tt run takes 0.76 mW of 1 mW).

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. Each finding below keeps its failing case, how bad it is, what the design does about it, and the bench or run that shows it. A second reading of the plan added the findings R2-1 to R2-3. Findings whose cover is not built yet are also on the pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - Characterisation edges took other arcs than the measured Q. With q1 falling, slope mode forced a rising edge through the rise arc of the mux and the inverting arc of the XOR, and the arcs differ by 24 to 81 ps between corners, which two points cannot remove.
+     - The qrise XOR sits on every Q-path source, clk_offd carries the Q event's polarity, and both characterisation modes route clk_off to the CLK path and clk_offd to the Q path. One correction pair is kept per selq and qrise setting.
+     - ``measure`` (q1 falling). The run with q2 rising is not built yet and is listed as pending.
+   * - DR-2
+     - high
+     - Top-plate sampling shrinks the DAC span by the top-plate parasitic, so the preset lands below code 0 and the tt step leaves 2.375 to 2.625 ps.
+     - Bottom-plate sampling with the top plates at vcm, so the parasitic scales signal and reference alike. C_F is sized so the tt step is 2.5 ps with every gain term.
+     - ``zero``, and the ``step`` and ``range`` rows of ``measure``
+   * - DR-3
+     - high
+     - A window gated by the CLK level is cut short by a short CLK high time and reopens on later CLK pulses.
+     - CLK and the Q event are captured by identical set-only flops that are held clear while arm is low. The window is clk_seen and not q_seen and arm.
+     - ``edges`` (short CLK high time, a second CLK edge)
+   * - DR-4
+     - high
+     - The noise budget left out the 10 to 100 uA mirror, whose reference noise reaches source and sink together, and the auto-zero kT/C.
+     - rppd and cap_cmim low-pass filters (100 kohm, 4 pF, near 400 kHz) on the source and sink gate lines. The noise bench takes the whole bias chain with flicker and counts auto-zero as 2kT C_H.
+     - ``noise``
+   * - DR-5
+     - high
+     - The first frame after power-up was the offset point with uncharged C_H and CMFB capacitors.
+     - The logic holds the integrator in reset and auto-zero while rst_n is low and through the whole first frame, with arm and valid low.
+     - ``measure`` and ``zero`` start from a supply ramp with every node at zero
+   * - DR-6
+     - medium
+     - A clk 61 ns into arm with a 1.5 ns access time was cut by arm and read about 1.1 ns with no flag.
+     - clk must rise 5 to 50 ns after arm rises. A window still open when arm falls reads 1023, and no window reads 0.
+     - ``edges`` (late clk, missing Q)
+   * - DR-7
+     - medium
+     - At ss with best-case MIM, a long window moved the C_H top plates to the stack limit.
+     - C_H is 3.3 pF per side, so the swing stays under 77 mV for 2.3 ns at -10 % MIM.
+     - ``range`` row at ff_cold
+   * - DR-8
+     - medium
+     - Long-channel OTA inputs lower beta, and settling at ss_hot took longer than the transfer phase.
+     - Beta counts the input capacitance, and transfer runs from 1.0 to 6.0 of the frame (312 ns) with up to 0.45 mW in the OTA.
+     - ``settled`` row of ``measure``, ``loop``
+   * - DR-9
+     - medium
+     - Mid-rail switches made of minimum-length devices are subthreshold at -40 C and 1.08 V.
+     - Every mid-rail switch is a long-channel transmission gate. At ss, -40 C, 1.08 V a gate of n 4 um and p 8 um gives 24 kohm at L = 0.13 um and 3.7 kohm at L = 1 um, so the integrator switches use L = 1 um at twice that width.
+     - ``settled`` and ``measure`` rows at ss_cold
+   * - DR-10
+     - medium
+     - A 1 Mohm iref source moved the current by 5 to 9 %.
+     - Every bench feeds iref from a current source with 100 Mohm in parallel.
+     - ``step`` row
+   * - R2-1
+     - high
+     - The range budget treats iref and vref as exact. With iref 1 % high and vref 1 % low, 2.0 ns reads about 1028 and clips.
+     - Not fixed yet. The Ports table must carry the reference tolerances, code_2ns must run at their worst combination, and a static current trim must recover the room.
+     - Pending: ``range`` at the reference extremes
+   * - R2-2
+     - high
+     - The first valid code after reset was frame 1's conversion of an auto-zeroed OTA, a believable false reading near 512.
+     - Fixed in the logic. Frame 1 is a hold frame with arm low, frame 2 is the first measurement, and the first valid pulse (1.0 of frame 3) carries frame 2's code.
+     - ``sequence`` (first valid time), ``measure`` (frames read)
+   * - R2-3
+     - medium
+     - The vref droop budget holds only with the bench's 10 ohm source. A practical on-macro decoupling and a slow chip reference move the second decision by about 5 LSB.
+     - Not fixed yet. The maximum vref source impedance over frequency must be stated in Ports and used in every bench, or vref buffered on the macro.
+     - Pending: vref source impedance

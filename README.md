@@ -1,0 +1,46 @@
+# kagtac
+
+kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
+
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.64 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. A pedestal of a few tens of codes keeps a zero interval clear of code 0, and offset and slope characterisation frames give a two-point correction, done in Tcl.
+
+## Block diagram
+
+```
+ clk ──┐                                            iref ─► bias ─► source, sink and cascode gates, vcm
+ q1 ───┤  edge_path (sg13g2 stdcells)                                │
+ q2 ───┼─ select, polarity, skew, capture flops ─ W ─► isrc_p / isrc_n ─► C_H+ / C_H-
+ clk_off, clk_offd ┘          ▲ arm                   (steering pair with dummies, cascodes below)
+                              │                                      │ sh
+ cclk ─► sar_io (SystemVerilog under d_cosim) ── phases ──► integ + ota (C_F, C_pre, SC-CMFB) ─► sar_adc
+                ▲                                                                                  │
+                └─────────────────────────── comparator decision ◄─────────────────────────────────┘
+                └─► code[9:0], valid
+ tac_core (the integrator core): isrc_p, isrc_n, integ, ota
+```
+
+| Level | Source | Contents |
+|---|---|---|
+| leaf cells | `cells/*.sch` (xschem) | bias, isrc_p, isrc_n, integ, ota, comparator, dac_array |
+| edge path | `spice/edge_path.spice` | kit stdcell instances |
+| levels | `spice/tac_core.spice`, `tac.spice`, `sar_adc.spice`, `kagtac.spice` | hand-written SPICE |
+| logic | `rtl/sar_logic.sv`, `spice/sar_io.spice` | frame sequencer and SAR register, run in ngspice through d_cosim and Icarus |
+| correction | `tcl/correct.tcl` | two-point correction, run as the measure bench's post-processing |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The main job runs the measure bench at the typical corner and prints the raw codes, the corrected times and the frame figures:
+
+    make && signoff sim signoff/kagtac.toml measure --corner tt
+
+The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
+
+    make check
+
+`signoff` is a tool the project needs. It is installed on the chip machines of this project, not fetched by the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list in `signoff/pending`.
+
+Other tools used here: xschem (netlists), ngspice with the kit's OSDI models, Icarus Verilog, tclsh with tcltest, GNU make.

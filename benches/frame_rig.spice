@@ -17,7 +17,7 @@
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2
-.param tck=62.5n t0=697.5n tf=1u tr=30p
+.param tck=62.5n t0=1.135u tf=1u tr=30p
 
 * Supplies and references
 * Everything starts from zero, so the OTA, CMFB and bias come up from uncharged capacitors.
@@ -38,7 +38,9 @@ rref vref_src vref 10
 * Clocks and reset
 vcclk cclk_src 0 pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck})
 rcclk cclk_src cclk 50
-vrst rst_src 0 pwl(0 0 600n 0 {600n+tr} {vdd})
+* rst_n stays low for 0.7 us after the supplies are up, the time the 10 pF gate-line
+* filter capacitor on vbp needs to come down from vdda through its bypass
+vrst rst_src 0 pwl(0 0 1.02u 0 {1.02u+tr} {vdd})
 rrst rst_src rst_n 50
 
 xdut vdda vssa vddd vssd iref vref clk q1 q2 selq qrise mode1 mode0 clk_off clk_offd cclk rst_n arm

@@ -1,7 +1,7 @@
 * kagtac measurement frames: offset, slope and six intervals after a hold frame, shared by the measure benches
 * Frame grid
-* cclk rises at 10 ns + n*62.5 ns and rst_n at 600 ns, so the synchroniser starts the
-* counter on the edge at t0 = 697.5 ns. Frame k (k = 1 is the hold frame) starts at
+* cclk rises at 10 ns + n*62.5 ns and rst_n at 1.02 us, so the synchroniser starts the
+* counter on the edge at t0 = 1.135 us. Frame k (k = 1 is the hold frame) starts at
 * t0 + (k-1) us and arm rises there.
 .param ta=20n
 .param t2={t0+1*tf+ta} t3={t0+2*tf+ta} t4={t0+3*tf+ta} t5={t0+4*tf+ta}

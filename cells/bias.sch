@@ -29,10 +29,10 @@ C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RN w=0.5u l=192u model=rppd body=vssa spi
 C {lab_pin.sym} 400 -30 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 400 30 0 0 {name=l19 lab=vbn}
 T {gate-line low-pass with CN, 100 kohm} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CN model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CN model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l20 lab=vbn}
 C {lab_pin.sym} 600 30 0 0 {name=l21 lab=vssa}
-T {10 pF: corner near 160 kHz, and its kT/C stays under 0.4 ps at 2 ns} 560 50 0 0 0.2 0.2 {}
+T {4 pF: corner near 400 kHz; a larger one settles too slowly after power-up} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MBN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -61,10 +61,10 @@ C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RP w=0.5u l=192u model=rppd body=vssa sp
 C {lab_pin.sym} 1400 -30 0 0 {name=l34 lab=vbpr}
 C {lab_pin.sym} 1400 30 0 0 {name=l35 lab=vbp}
 T {gate-line low-pass with CP, 100 kohm} 1360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CP model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CP model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} 1600 30 0 0 {name=l37 lab=vdda}
-T {10 pF to vdda, so the source gate follows the supply} 1560 50 0 0 0.2 0.2 {}
+T {4 pF to vdda, so the source gate follows the supply} 1560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MBP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -88,66 +88,66 @@ C {lab_pin.sym} 220 220 0 1 {name=l46 lab=hold}
 C {lab_pin.sym} 220 280 0 1 {name=l47 lab=vssa}
 C {lab_pin.sym} 180 250 0 0 {name=l48 lab=rst_n}
 C {lab_pin.sym} 220 250 0 1 {name=l49 lab=vssa}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=RSW w=0.5u l=23u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=RSW w=0.5u l=4.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 220 0 0 {name=l50 lab=vcp}
 C {lab_pin.sym} 400 280 0 0 {name=l51 lab=vswp}
-T {12 kohm: switch low level sits 0.12 V under vcp, so the saturated pair leaves the cascode in saturation} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MN3 l=2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {2.4 kohm: switch low level sits 0.12 V under vcp, so the saturated pair leaves the cascode in saturation} 360 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MN3 l=2u w=16u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=1.088p ps=7.08u pd=7.08u}
+as=3.52p ad=3.52p ps=21.4u pd=21.4u}
 C {lab_pin.sym} 620 220 0 1 {name=l52 lab=vswp}
 C {lab_pin.sym} 620 280 0 1 {name=l53 lab=vssa}
 C {lab_pin.sym} 580 250 0 0 {name=l54 lab=iref}
 C {lab_pin.sym} 620 250 0 1 {name=l55 lab=vssa}
-T {10 uA through the cascode and switch bias string} 560 300 0 0 0.2 0.2 {}
+T {50 uA through the cascode and switch bias string, so vswp charges its 20 pF within reset} 560 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CSW model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=l56 lab=vswp}
 C {lab_pin.sym} 800 280 0 0 {name=l57 lab=vdda}
 T {20 pF holds the pair drivers' low rail through each edge} 760 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPC l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPC l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=8.48p ad=6.08p ps=50.12u pd=33.52u}
 C {lab_pin.sym} 1020 220 0 1 {name=l58 lab=vdda}
 C {lab_pin.sym} 1020 280 0 1 {name=l59 lab=cpd}
 C {lab_pin.sym} 980 250 0 0 {name=l60 lab=cpd}
 C {lab_pin.sym} 1020 250 0 1 {name=l61 lab=vdda}
-T {one cascode finger: its Vsg tracks the cascode} 960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RC w=0.5u l=57.7u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {four cascode fingers at the cascode's current density: its Vsg tracks the cascode} 960 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RC w=0.5u l=11.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 220 0 0 {name=l62 lab=cpd}
 C {lab_pin.sym} 1200 280 0 0 {name=l63 lab=vcp}
-T {30 kohm at 10 uA leaves about 0.3 V across source and switch} 1160 300 0 0 0.2 0.2 {}
+T {6 kohm at 50 uA leaves about 0.3 V across the source} 1160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=CC model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 220 0 0 {name=l64 lab=vcp}
 C {lab_pin.sym} 1400 280 0 0 {name=l65 lab=vdda}
 T {0.7 pF holds vcp through switching kicks} 1360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MP4 l=1u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MP4 l=1u w=32u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.176p ad=2.176p ps=13.48u pd=13.48u}
+as=7.04p ad=7.04p ps=40.6u pd=40.6u}
 C {lab_pin.sym} 1620 220 0 1 {name=l66 lab=vdda}
 C {lab_pin.sym} 1620 280 0 1 {name=l67 lab=vswn}
 C {lab_pin.sym} 1580 250 0 0 {name=l68 lab=vbpr}
 C {lab_pin.sym} 1620 250 0 1 {name=l69 lab=vdda}
-T {10 uA through the NMOS cascode and switch bias string} 1560 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=RSWN w=0.5u l=23u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {50 uA through the NMOS cascode and switch bias string, so vswn charges its 20 pF within reset} 1560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=RSWN w=0.5u l=4.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 220 0 0 {name=l70 lab=vswn}
 C {lab_pin.sym} 1800 280 0 0 {name=l71 lab=vcn}
-T {12 kohm: switch high level 0.12 V over vcn} 1760 300 0 0 0.2 0.2 {}
+T {2.4 kohm: switch high level 0.12 V over vcn} 1760 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 250 0 0 {name=CSWN model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 220 0 0 {name=l72 lab=vswn}
 C {lab_pin.sym} 2000 280 0 0 {name=l73 lab=vssa}
 T {20 pF holds the pair drivers' high rail through each edge} 1960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCN w=0.5u l=57.7u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCN w=0.5u l=11.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 470 0 0 {name=l74 lab=vcn}
 C {lab_pin.sym} 200 530 0 0 {name=l75 lab=cnd}
-T {30 kohm at 10 uA leaves about 0.3 V across sink and switch} 160 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MNC l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {6 kohm at 50 uA leaves about 0.3 V across the sink} 160 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MNC l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 420 470 0 1 {name=l76 lab=cnd}
 C {lab_pin.sym} 420 530 0 1 {name=l77 lab=vssa}
 C {lab_pin.sym} 380 500 0 0 {name=l78 lab=cnd}
 C {lab_pin.sym} 420 500 0 1 {name=l79 lab=vssa}
-T {one cascode finger: its Vgs tracks the cascode} 360 550 0 0 0.2 0.2 {}
+T {two cascode fingers at the cascode's current density: its Vgs tracks the cascode} 360 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CCN model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 600 530 0 0 {name=l81 lab=vssa}

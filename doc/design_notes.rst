@@ -40,6 +40,16 @@ The noise bench adds the windowed noise of the bias chain and both sources (from
 
 1. OTA noise taken at the OTA outputs, integrated to 100 GHz with no DAC in the way: 2.69 ps. That band is wider than what the DAC samples.
 2. OTA noise taken across the DAC arrays behind their 1.5 kohm tracking switches, as the sample sees it: 2.085 ps.
-3. Gate-line filter capacitors raised from 4 pF to 10 pF: 2.053 ps. The source term fell only from 1.14 to 1.10 ps, because its largest part is the white noise of the source and sink devices between 10 MHz and 1 GHz, which the window passes and no gate filter reaches.
+3. Gate-line filter capacitors raised from 4 pF to 10 pF: 2.053 ps, and 2.038 ps once the switch-level strings ran at 50 uA. The source term fell only from 1.14 to 1.10 ps, because its largest part is the white noise of the source and sink devices between 10 MHz and 1 GHz, which the window passes and no gate filter reaches. The 10 pF capacitors were then taken back to 4 pF, because they did not settle in time after power-up (see below).
 
-The row stays open at 2.05 ps. The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the tt run takes 0.76 mW of 1 mW).
+The row stays open at 2.04 ps (best, with 10 pF) and about 2.05 ps as built. The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the tt run takes 0.76 mW of 1 mW).
+
+Switch rails too slow after power-up
+------------------------------------
+
+The switch levels vswp and vswn hold 20 pF each against the pair drivers' kicks. Fed first from 10 uA bias strings, vswn needed about 1.7 us to charge from zero, so the first measured frames after a supply ramp had no window at all (the ``zero`` bench read code 0 with the integrator output at the C_pre level alone). The strings now run at 50 uA with resistors scaled down by five, and both rails settle during reset and the hold frame.
+
+Bias still moving in the first frames
+-------------------------------------
+
+Even with the filter bypass, the first frames after power-up read windows up to 40 % short, and the shortfall shrank frame by frame. A run of the ``parasitic`` bench with the bias nodes saved showed vbp at 1.06 V at the start of the hold frame and still falling 80 mV per frame in frames 2 to 4. The 10 pF capacitor on vbp goes to vdda, so it starts at the full supply, and through the bypass it can only discharge into the 10 uA of the diode's mirror, which takes about 0.6 us. The benches released rst_n only 0.3 us after the supply ramp. They now hold rst_n low until 1.02 us, 0.7 us after the supplies are up, and the datasheet states that minimum.

@@ -77,3 +77,28 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The vref droop budget holds only with the bench's 10 ohm source. A practical on-macro decoupling and a slow chip reference move the second decision by about 5 LSB.
      - Not fixed yet. The maximum vref source impedance over frequency must be stated in Ports and used in every bench, or vref buffered on the macro.
      - Pending: vref source impedance
+
+Changes after the review
+------------------------
+
+The first cut changed the plan in the places below, each driven by a simulated failure that ``design_notes.rst`` records. These changes have not yet been read by an independent reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Window skew from an rppd and cap_cmim delay, about 320 ps at tt, with C_pre set to 0.576 C_F so that the charge part of the pedestal is -78 LSB
+     - A window of three gate delays (about 90 ps) did not pass the window gate and pair drivers, so a zero interval gave no window. Passives also spread less over corners than gate delays.
+     - ``edges`` (``zero_window`` row), ``zero``
+   * - Window flags ``wopen`` and ``wlive`` from the edge path to the logic
+     - A frame with no window would otherwise read the pedestal, and the plan asks for code 0. ``wlive`` is read by the cclk edge that ends arm, so an open window reads 1023.
+     - ``sequence``; a whole-converter frame with no window is not simulated yet
+   * - Steering pair saturated under one cascode, with the switch levels vswp and vswn from the bias string
+     - A rail-to-rail pair with a cascode in each branch let the idle cascode's source drift, which gave a charge surge at the start of every window.
+     - ``source`` (switch-node rows), ``parasitic``, ``measure``
+   * - Bypass of the gate-line filter resistors while rst_n is low
+     - With a 1 us filter time constant the bias current was still settling in the measured frames after power-up.
+     - ``measure`` from a supply ramp

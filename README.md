@@ -27,6 +27,28 @@ A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_c
 | logic | `rtl/sar_logic.sv`, `spice/sar_io.spice` | frame sequencer and SAR register, run in ngspice through d_cosim and Icarus |
 | correction | `tcl/correct.tcl` | two-point correction, run as the measure bench's post-processing |
 
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| vddd, vssd | supply | edge path and logic supply, same range |
+| iref | input | 10 uA reference current into the pin, from a source of 100 Mohm or more |
+| vref | input | 0.40 V ADC reference, decoupled on the macro (9.6 pF) |
+| clk | input | memory clock; its first rising edge while arm is high opens the window |
+| q1, q2 | input | memory data outputs |
+| selq | input | 0 measures q1, 1 measures q2 |
+| qrise | input | 1 when the Q event is a rising edge, 0 when it is falling |
+| mode1, mode0 | input | 00 normal, 01 offset characterisation, 10 slope characterisation |
+| clk_off, clk_offd | input | characterisation edges; clk_offd follows clk_off by the ring's delay (0 or 1.6 ns) with the Q event's polarity |
+| cclk | input | 16 MHz conversion clock |
+| rst_n | input | asynchronous reset, active low; hold it low for at least 0.7 us after the supplies are up |
+| arm | output | high during the cycle in which clk and the Q event must arrive (clk 5 to 50 ns after arm rises) |
+| code9 .. code0 | output | raw code, held for one frame |
+| valid | output | one cclk cycle high when a new code is out |
+
+A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in cycles 1 to 5, the DAC samples at the start of cycle 6, and the ten bit decisions follow. The code of a frame comes out, with its valid pulse, in cycle 1 of the next frame. After reset the first frame only holds the integrator in reset and auto-zero, so the first valid code belongs to frame 2. A frame with no window reads 0 and a window still open when arm falls reads 1023.
+
 ## Results
 
 RESULTS_TABLE

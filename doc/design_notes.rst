@@ -42,7 +42,7 @@ The noise bench adds the windowed noise of the bias chain and both sources (from
 2. OTA noise taken across the DAC arrays behind their 1.5 kohm tracking switches, as the sample sees it: 2.085 ps.
 3. Gate-line filter capacitors raised from 4 pF to 10 pF: 2.053 ps, and 2.038 ps once the switch-level strings ran at 50 uA. The source term fell only from 1.14 to 1.10 ps, because its largest part is the white noise of the source and sink devices between 10 MHz and 1 GHz, which the window passes and no gate filter reaches. The 10 pF capacitors were then taken back to 4 pF, because they did not settle in time after power-up (see below).
 
-The row stays open at 2.04 ps (best, with 10 pF) and about 2.05 ps as built. The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the tt run takes 0.76 mW of 1 mW).
+The row stays open at 2.04 ps (best, with 10 pF) and 2.06 ps as built (the CI run of ``make check``). The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the tt run takes 0.76 mW of 1 mW).
 
 Switch rails too slow after power-up
 ------------------------------------

@@ -51,7 +51,38 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is extracted yet, and no model exists yet) and from one run of `make check` (`signoff run signoff/kagtac.toml`) on a clean clone. A dash marks a corner at which the row is not stated. Rows marked open are on the list in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| error after two-point correction | at most 20 ps | 8.1 | 21.8 | 37.2 | 10.0 | measure | open |
+| step | 2.375 to 2.625 ps | 2.528 | - | - | - | measure | met |
+| code at 2.0 ns | at most 1022 | 850 | 803 | 793 | 937 | measure | met |
+| frames with no valid code | 0 | 0 | 0 | 0 | 0 | measure | met |
+| settling at the sample | at most 0.5 LSB | 0.67 | 4.2 | 0.73 | 0.11 | measure | open |
+| supply power at 1 MS/s | at most 1000 uW | 856 | - | - | - | measure | met |
+| shift for 100 fF on the switch nodes | at most 5 ps | 3.2 | - | - | - | parasitic | met |
+| differential phase margin | at least 60 deg | 107.1 | 104.0 | 112.2 | 109.6 | loop | met |
+| common-mode phase margin | at least 60 deg | 99.9 | 97.2 | 103.6 | 100.2 | loop | met |
+| code at zero interval | 16 to 120 | 59 | 107 | 98 | 30 | zero | met |
+| code at zero interval, 16 mismatch samples | 16 to 120 | 51 to 65 | - | - | - | zero | met |
+| timing noise at 2 ns, estimate | at most 2 ps rms | 2.06 | - | - | - | noise | open |
+| model, logic bench, reset test, flow | | not built | | | | | open |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| window error, CLK high for 0.4 ns | -5 to 5 ps | -0.9 | -1.7 | -9.5 (open) | -0.5 | edges |
+| window error, 400 MHz CLK through arm | -5 to 5 ps | -3.0 | -2.9 | -8.8 (open) | 0.1 | edges |
+| window still open when arm falls, late clk | at least 0 ps | 564 | 893 | 894 | 371 | edges |
+| window still open when arm falls, no Q | at least 0 ps | 579 | 927 | 928 | 383 | edges |
+| window at zero interval | 150 to 450 ps | 317 | 418 | 386 | 233 | edges |
+| control edges off their place | 0 | 0 | 0 | 0 | 0 | sequence |
+| switch-node step, source and sink | at most 1 mV | 0.49, 0.67 | - | - | - | source |
+| error with q2 rising | at most 20 ps | ERRQ2 | - | - | - | measure_q2 |
+
+The measure bench at tt reads 103.6, 508.1, 1003.5, 1400.3 and 1799.7 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction.
 
 ## Use
 
@@ -59,9 +90,13 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
+It takes about 22 minutes of one CPU (21 to 24 minutes per corner in the run above, against a plan of 15).
+
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 
     make check
+
+On 8 cores the whole run took about TOTALMIN minutes of wall time.
 
 `signoff` is a tool the project needs. It is installed on the chip machines of this project, not fetched by the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list in `signoff/pending`.
 

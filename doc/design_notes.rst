@@ -21,7 +21,7 @@ The gate-line low-pass filters (100 kohm, 4 pF, 0.4 us) start from the supply ra
 Cascode bias too low at ss_hot
 ------------------------------
 
-With the cascode-bias diodes at L = 1.5 um (PMOS) and 2 um (NMOS) the cascodes fell into triode at ss_hot, where the ``source`` bench showed the switch node stepping by 39 mV. The diodes run at a much lower current density than the cascodes, so their gate drive grows faster as mobility falls with temperature. Shortening the PMOS diode to L = 0.5 um brought the step at ss_hot down to 3 mV and 4.8 mV.
+With the cascode-bias diodes at L = 1.5 um (PMOS) and 2 um (NMOS) the cascodes fell into triode at ss_hot, where the ``source`` bench showed the switch node stepping by 39 mV. The diodes ran at a much lower current density than the cascodes, so their gate drive grew faster as mobility fell with temperature. Shortening the PMOS diode to L = 0.5 um brought the step at ss_hot down to 3 mV and 4.8 mV. The bias now takes each cascode gate from a replica of the cascode at the cascode's own current density, plus a resistor drop that sets the headroom of the source device. With the saturated pair that came later, the ``source`` bench still shows a 24 mV step at ss_hot; no row holds that corner yet.
 
 Short windows lost in the window gate
 -------------------------------------
@@ -31,7 +31,7 @@ The first edge path gated the two capture flops with an AND3, a buffer and NOR p
 Measure bench too slow for the CPU budget
 -----------------------------------------
 
-The first measure deck ran ``tran 0.1n``, and ngspice takes the print step as its largest time step, so quiet stretches ran at 0.1 ns and a 10 us run did not finish in 30 minutes. With a 1 ns print step and ``reltol=5e-4`` the run at tt takes about 17 CPU minutes.
+The first measure deck ran ``tran 0.1n``, and ngspice takes the print step as its largest time step, so quiet stretches ran at 0.1 ns and a 10 us run did not finish in 30 minutes. With a 1 ns print step and ``reltol=5e-4`` the run takes 21 to 24 CPU minutes per corner in the CI run, still over the 15 minutes of the plan.
 
 Timing noise over the 2 ps limit
 --------------------------------
@@ -42,7 +42,7 @@ The noise bench adds the windowed noise of the bias chain and both sources (from
 2. OTA noise taken across the DAC arrays behind their 1.5 kohm tracking switches, as the sample sees it: 2.085 ps.
 3. Gate-line filter capacitors raised from 4 pF to 10 pF: 2.053 ps, and 2.038 ps once the switch-level strings ran at 50 uA. The source term fell only from 1.14 to 1.10 ps, because its largest part is the white noise of the source and sink devices between 10 MHz and 1 GHz, which the window passes and no gate filter reaches. The 10 pF capacitors were then taken back to 4 pF, because they did not settle in time after power-up (see below).
 
-The row stays open at 2.04 ps (best, with 10 pF) and 2.06 ps as built (the CI run of ``make check``). The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the tt run takes 0.76 mW of 1 mW).
+The row stays open at 2.04 ps (best, with 10 pF) and 2.06 ps as built (the CI run of ``make check``). The remaining terms are 1.21 ps of auto-zero kT/C on C_H, 1.10 ps from the sources, 1.08 ps from the OTA in transfer, 0.50 ps for the comparator budget and 0.38 ps from C_F. Halving the source devices' gm/I (a larger overdrive) does not fit the stack at 1.08 V, so the next step is more current with C_H and C_F scaled with it, which the power budget has room for (the measure bench takes 0.86 mW of 1 mW at tt).
 
 Switch rails too slow after power-up
 ------------------------------------
@@ -52,4 +52,4 @@ The switch levels vswp and vswn hold 20 pF each against the pair drivers' kicks.
 Bias still moving in the first frames
 -------------------------------------
 
-Even with the filter bypass, the first frames after power-up read windows up to 40 % short, and the shortfall shrank frame by frame. A run of the ``parasitic`` bench with the bias nodes saved showed vbp at 1.06 V at the start of the hold frame and still falling 80 mV per frame in frames 2 to 4. The 10 pF capacitor on vbp goes to vdda, so it starts at the full supply, and through the bypass it can only discharge into the 10 uA of the diode's mirror, which takes about 0.6 us. The benches released rst_n only 0.3 us after the supply ramp. They now hold rst_n low until 1.02 us, 0.7 us after the supplies are up, and the datasheet states that minimum.
+Even with the filter bypass, the first frames after power-up read windows up to 40 % short, and the shortfall shrank frame by frame. A run of the ``parasitic`` bench with the bias nodes saved showed vbp at 1.06 V at the start of the hold frame and still falling 80 mV per frame in frames 2 to 4. The 10 pF capacitor on vbp goes to vdda, so it starts at the full supply, and through the bypass it can only discharge into the 10 uA of the diode's mirror, which takes about 0.6 us. The benches released rst_n only 0.3 us after the supply ramp. The filter capacitors went back from 10 pF to 4 pF, and the benches hold rst_n low until 1.02 us, 0.7 us after the supplies are up. The Ports table in the README states that minimum. The ``parasitic`` bench then read its three 1 ns frames within 2 mV of each other.

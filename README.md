@@ -2,15 +2,15 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.64 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. A pedestal of a few tens of codes keeps a zero interval clear of code 0, and offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 320 ps (an rppd and cap_cmim delay), so even a zero interval reaches the steering switches as a clean pulse, and C_pre takes most of that back. A zero interval reads 30 to 107 codes over the corners. Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
 ```
- clk ──┐                                            iref ─► bias ─► source, sink and cascode gates, vcm
+ clk ──┐                                            iref ─► bias ─► source, cascode and switch levels, vcm
  q1 ───┤  edge_path (sg13g2 stdcells)                                │
  q2 ───┼─ select, polarity, skew, capture flops ─ W ─► isrc_p / isrc_n ─► C_H+ / C_H-
- clk_off, clk_offd ┘          ▲ arm                   (steering pair with dummies, cascodes below)
+ clk_off, clk_offd ┘          ▲ arm                   (cascode, then a saturated steering pair with dummies)
                               │                                      │ sh
  cclk ─► sar_io (SystemVerilog under d_cosim) ── phases ──► integ + ota (C_F, C_pre, SC-CMFB) ─► sar_adc
                 ▲                                                                                  │

@@ -53,3 +53,23 @@ Bias still moving in the first frames
 -------------------------------------
 
 Even with the filter bypass, the first frames after power-up read windows up to 40 % short, and the shortfall shrank frame by frame. A run of the ``parasitic`` bench with the bias nodes saved showed vbp at 1.06 V at the start of the hold frame and still falling 80 mV per frame in frames 2 to 4. The 10 pF capacitor on vbp goes to vdda, so it starts at the full supply, and through the bypass it can only discharge into the 10 uA of the diode's mirror, which takes about 0.6 us. The benches released rst_n only 0.3 us after the supply ramp. The filter capacitors went back from 10 pF to 4 pF, and the benches hold rst_n low until 1.02 us, 0.7 us after the supplies are up. The Ports table in the README states that minimum. The ``parasitic`` bench then read its three 1 ns frames within 2 mV of each other.
+
+OTA gain short of 70 dB without boosting
+----------------------------------------
+
+The first folded cascode reached only 52 to 57 dB, because its devices sit close to the edge of saturation at the output extremes and lose output resistance there. Both cascodes now have gain-boosting amplifiers, which bring A0 to 78.8 dB at tt at the swing ends (``ota`` bench). At ss_hot it is still 68.3 dB at the swing ends (72.0 dB at mid-swing), because at 125 C each device needs about 0.19 V and only 0.34 V is left for two stacked devices.
+
+Rising Q events lost window skew
+--------------------------------
+
+With the qrise XOR after the source muxes, a rising Q took other arcs through the muxes than a falling one, and the ``edges`` bench read about 80 ps less skew for q2 rising (at ss_cold the skew went negative, so short intervals opened no window). Each source now has its own XNOR ahead of every mux, so only rising edges reach the muxes, the skew and the flops. The difference left is 4 to 22 ps, from the XNOR's own two arcs, and the per-setting correction pair takes it out.
+
+Comparator stalled the simulator on ideal supplies
+--------------------------------------------------
+
+With ideal supply sources, ngspice stopped with "timestep too small" at the first StrongARM evaluation. The benches feed every supply through 0.1 ohm, which is also closer to a real supply grid.
+
+Co-simulated logic cannot run a second transient
+------------------------------------------------
+
+The first parasitic bench ran the 1 ns frame twice, with ``alterparam`` and ``reset`` between the runs. The second run stopped with "mismatched XSPICE/co-simulator input counts", because the Icarus instance under d_cosim does not restart. The bench now runs one transient with three 1 ns frames and switches the 100 fF in for the middle one, so the two outer frames bracket it.

@@ -67,7 +67,7 @@ With the qrise XOR after the source muxes, a rising Q took other arcs through th
 Comparator stalled the simulator on ideal supplies
 --------------------------------------------------
 
-With ideal supply sources, ngspice stopped with "timestep too small" at the first StrongARM evaluation. The benches feed every supply through 0.1 ohm, which is also closer to a real supply grid.
+With ideal supply sources, ngspice stopped with "timestep too small" at the first StrongARM evaluation. The benches that clock the comparator (the frame benches and ``adc``) feed every supply through 0.1 ohm, which is also closer to a real supply grid.
 
 Co-simulated logic cannot run a second transient
 ------------------------------------------------

@@ -81,7 +81,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
 Changes after the review
 ------------------------
 
-The first cut changed the plan in the places below, each driven by a simulated failure that ``design_notes.rst`` records. These changes have not yet been read by an independent reviewer.
+The first cut changed the plan in the places below, each driven by a simulated failure that the design notes record. These changes have not yet been read by an independent reviewer.
 
 .. list-table::
    :header-rows: 1

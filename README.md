@@ -96,7 +96,7 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-On 8 cores the whole run took 42 minutes of wall time and 222 CPU minutes.
+On 8 cores the whole run took 40 minutes of wall time and 214 CPU minutes, and ended SIGNOFF OPEN.
 
 `signoff` is a tool the project needs. It is installed on the chip machines of this project, not fetched by the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list in `signoff/pending`.
 

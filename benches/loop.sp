@@ -1,36 +1,44 @@
-kagtac OTA loop gain in the transfer configuration
+kagtac OTA loop gain in the transfer configuration, with the integrator, bias and DAC arrays as built
 
 .param vdd=1.2
 .param dv=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.include ../build/xschem/bias.spice
+.include ../build/xschem/integ.spice
 .include ../build/xschem/ota.spice
+.include ../build/xschem/dac_array.spice
 
-* supplies, bias current and vcm divider
+* Supplies and references
 Vdda vdda 0 {vdd}
 Vssa vssa 0 0
-Iref ibias vssa 10u
-Rref ibias vssa 100meg
-XRcm1 vdda vcm vssa rppd w=0.5e-6 l=194.3e-6 m=1 b=0
-XRcm2 vcm vssa vssa rppd w=0.5e-6 l=194.3e-6 m=1 b=0
-XCcm vcm vssa cap_cmim w=57.7e-6 l=57.7e-6 m=1
+Iref 0 iref 10u
+Rref iref 0 100meg
+Vref vref_src vssa 0.4
+Rvref vref_src vref 10
+Vrst rst vssa {vdd}
+Xbias vdda vssa iref rst vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
 
-* transfer phase
-Vrs rsd vssa 0
-Rrs rsd rs 50
-Vrsb rsbd vssa {vdd}
-Rrsb rsbd rsb 50
+* Transfer phase: C_H on the virtual grounds, reset open, C_pre stepped
+Vhi hi vssa {vdd}
+Vlo lo vssa 0
+Xinteg vdda vssa chp chn vgp vgn outp outn vref hi lo lo hi hi lo integ
+Xota vdda vssa xinp xinn outp outn vcm iota lo hi ota
 
-Xota vdda vssa xinp xinn outp outn vcm ibias rs rsb ota
+* DAC arrays tracking the outputs, top plates at vcm, every bit switch open
+Xdacp vdda vssa vref vcmd outp topp hi lo hi lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo dac_array
+Xdacn vdda vssa vref vcmd outn topn hi lo hi lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo dac_array
 
-* loop break between each virtual ground and its OTA input
+* Loop break between each virtual ground and its OTA input
 Vbrp xinp vgp dc 0 ac 0
 Ibrp vssa xinp dc 0 ac 0
 Vbrn xinn vgn dc 0 ac 0
 Ibrn vssa xinn dc 0 ac 0
 
-* common-mode injection at the outputs
+* Common-mode injection at the outputs
 Icmp vssa outp dc 0 ac 0
 Icmn vssa outn dc 0 ac 0
 
@@ -43,40 +51,6 @@ Vhop hop vssa {vdd/2+dv}
 Vhon hon vssa {vdd/2-dv}
 Lhop outp hop 1e12
 Lhon outn hon 1e12
-
-* p side: C_H through its switch, C_pre, C_F with its open reset switch, DAC bottom plates
-XRhp vgp chp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
-XCHp chp vssa cap_cmim w=46.85e-6 l=46.85e-6 m=1
-XCPp vgp prep cap_cmim w=14.09e-6 l=14.09e-6 m=1
-Vprep prepd vssa 0
-Rprep prepd prep 50
-XCFp vgp outp cap_cmim w=20.6e-6 l=20.6e-6 m=1
-XMRpn vgp rs outp vssa sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRpp vgp rsb outp vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRtp outp dacp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
-XCDp vssa dacp cap_cmim w=37.8e-6 l=37.8e-6 m=1
-XPvgp vgp vssa cparasitic C=30f
-XPchp chp vssa cparasitic C=30f
-XPprep prep vssa cparasitic C=30f
-XPoutp outp vssa cparasitic C=94f
-XPdacp dacp vssa cparasitic C=215f
-
-* n side, its C_pre plate at vref
-XRhn vgn chn vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
-XCHn chn vssa cap_cmim w=46.85e-6 l=46.85e-6 m=1
-XCPn vgn pren cap_cmim w=14.09e-6 l=14.09e-6 m=1
-Vpren prend vssa 0.4
-Rpren prend pren 50
-XCFn vgn outn cap_cmim w=20.6e-6 l=20.6e-6 m=1
-XMRnn vgn rs outn vssa sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRnp vgn rsb outn vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRtn outn dacn vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
-XCDn vssa dacn cap_cmim w=37.8e-6 l=37.8e-6 m=1
-XPvgn vgn vssa cparasitic C=30f
-XPchn chn vssa cparasitic C=30f
-XPpren pren vssa cparasitic C=30f
-XPoutn outn vssa cparasitic C=94f
-XPdacn dacn vssa cparasitic C=215f
 
 .control
 * differential loop, voltage injection

@@ -57,7 +57,10 @@ C {lab_pin.sym} 960 -30 0 0 {name=l9 lab=tp}
 C {lab_pin.sym} 960 30 0 0 {name=l10 lab=vssa}
 T {top-plate wiring inside the array} 940 50 0 0 0.2 0.2 {}
 T {one row a bit: unit caps, bottom-plate load, tracking TG, vref and vssa switches} -300 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C3 model=cap_cmim w=1.18e-6 l=1.18e-6 m=512 spiceprefix=X}
+T {Each bit is one cap_cmim instance with the area and the perimeter of its 2^k units, so it keeps its nominal
+weight at every corner and takes one mismatch draw of its whole area, as the drawn units together would.
+m would share one unit's draw among all copies. The layout draws 2^k unit squares.} -300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C3 model=cap_cmim w=1207.7297116e-6 l=0.5902884e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l11 lab=tp}
 C {lab_pin.sym} 0 330 0 0 {name=l12 lab=b9}
 T {bit 9, 512 units} -20 350 0 0 0.2 0.2 {}
@@ -72,7 +75,7 @@ C {lab_pin.sym} 500 270 0 1 {name=l15 lab=in}
 C {lab_pin.sym} 500 330 0 1 {name=l16 lab=b9}
 C {lab_pin.sym} 460 300 0 0 {name=l17 lab=trk}
 C {lab_pin.sym} 500 300 0 1 {name=l18 lab=vssa}
-T {tracking TG, 2.4 kohm at vcm at ss_cold} 460 350 0 0 0.2 0.2 {}
+T {tracking TG, 2.4 kohm at vcm at ss_cold, 2.8 ns with this bit} 460 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 300 0 0 {name=M6 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
@@ -96,24 +99,25 @@ C {lab_pin.sym} 1220 330 0 1 {name=l28 lab=vssa}
 C {lab_pin.sym} 1180 300 0 0 {name=l29 lab=dn9}
 C {lab_pin.sym} 1220 300 0 1 {name=l30 lab=vssa}
 T {full gate drive, half the vref switch} 1180 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C9 model=cap_cmim w=1.18e-6 l=1.18e-6 m=256 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C9 model=cap_cmim w=603.5694227e-6 l=0.5905773e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l31 lab=tp}
 C {lab_pin.sym} 0 630 0 0 {name=l32 lab=b8}
 T {bit 8, 256 units} -20 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 600 0 0 {name=C10 model=cparasitic C=55.5f spiceprefix=X}
 C {lab_pin.sym} 240 570 0 0 {name=l33 lab=b8}
 C {lab_pin.sym} 240 630 0 0 {name=l34 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M11 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=M11 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 500 570 0 1 {name=l35 lab=in}
 C {lab_pin.sym} 500 630 0 1 {name=l36 lab=b8}
 C {lab_pin.sym} 460 600 0 0 {name=l37 lab=trk}
 C {lab_pin.sym} 500 600 0 1 {name=l38 lab=vssa}
-T {same TG on every bottom plate} 460 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 600 0 0 {name=M12 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {TG halves with the weight down to a 0.5u floor, so each bit tracks within 4 ns and the
+channel charge of the switches adds little to the OTA load} 460 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 600 0 0 {name=M12 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 740 570 0 1 {name=l39 lab=in}
 C {lab_pin.sym} 740 630 0 1 {name=l40 lab=b8}
 C {lab_pin.sym} 700 600 0 0 {name=l41 lab=trkb}
@@ -134,23 +138,23 @@ C {lab_pin.sym} 1220 630 0 1 {name=l48 lab=vssa}
 C {lab_pin.sym} 1180 600 0 0 {name=l49 lab=dn8}
 C {lab_pin.sym} 1220 600 0 1 {name=l50 lab=vssa}
 T {halves with the weight down to a 0.3u floor} 1180 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C15 model=cap_cmim w=1.18e-6 l=1.18e-6 m=128 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C15 model=cap_cmim w=301.4888431e-6 l=0.5911569e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l51 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l52 lab=b7}
 T {bit 7, 128 units} -20 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 900 0 0 {name=C16 model=cparasitic C=28.8f spiceprefix=X}
 C {lab_pin.sym} 240 870 0 0 {name=l53 lab=b7}
 C {lab_pin.sym} 240 930 0 0 {name=l54 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=M17 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=M17 l=1u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.425p ad=0.425p ps=3.18u pd=3.18u}
 C {lab_pin.sym} 500 870 0 1 {name=l55 lab=in}
 C {lab_pin.sym} 500 930 0 1 {name=l56 lab=b7}
 C {lab_pin.sym} 460 900 0 0 {name=l57 lab=trk}
 C {lab_pin.sym} 500 900 0 1 {name=l58 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 900 0 0 {name=M18 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 900 0 0 {name=M18 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 740 870 0 1 {name=l59 lab=in}
 C {lab_pin.sym} 740 930 0 1 {name=l60 lab=b7}
 C {lab_pin.sym} 700 900 0 0 {name=l61 lab=trkb}
@@ -169,23 +173,23 @@ C {lab_pin.sym} 1220 870 0 1 {name=l67 lab=b7}
 C {lab_pin.sym} 1220 930 0 1 {name=l68 lab=vssa}
 C {lab_pin.sym} 1180 900 0 0 {name=l69 lab=dn7}
 C {lab_pin.sym} 1220 900 0 1 {name=l70 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C21 model=cap_cmim w=1.18e-6 l=1.18e-6 m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C21 model=cap_cmim w=150.4476771e-6 l=0.5923229e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l71 lab=tp}
 C {lab_pin.sym} 0 1230 0 0 {name=l72 lab=b6}
 T {bit 6, 64 units} -20 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 1200 0 0 {name=C22 model=cparasitic C=15.4f spiceprefix=X}
 C {lab_pin.sym} 240 1170 0 0 {name=l73 lab=b6}
 C {lab_pin.sym} 240 1230 0 0 {name=l74 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=M23 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=M23 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 1170 0 1 {name=l75 lab=in}
 C {lab_pin.sym} 500 1230 0 1 {name=l76 lab=b6}
 C {lab_pin.sym} 460 1200 0 0 {name=l77 lab=trk}
 C {lab_pin.sym} 500 1200 0 1 {name=l78 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=M24 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=M24 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 1170 0 1 {name=l79 lab=in}
 C {lab_pin.sym} 740 1230 0 1 {name=l80 lab=b6}
 C {lab_pin.sym} 700 1200 0 0 {name=l81 lab=trkb}
@@ -204,23 +208,23 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l87 lab=b6}
 C {lab_pin.sym} 1220 1230 0 1 {name=l88 lab=vssa}
 C {lab_pin.sym} 1180 1200 0 0 {name=l89 lab=dn6}
 C {lab_pin.sym} 1220 1200 0 1 {name=l90 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C27 model=cap_cmim w=1.18e-6 l=1.18e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C27 model=cap_cmim w=74.9253172e-6 l=0.5946828e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l91 lab=tp}
 C {lab_pin.sym} 0 1530 0 0 {name=l92 lab=b5}
 T {bit 5, 32 units} -20 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 1500 0 0 {name=C28 model=cparasitic C=8.69f spiceprefix=X}
 C {lab_pin.sym} 240 1470 0 0 {name=l93 lab=b5}
 C {lab_pin.sym} 240 1530 0 0 {name=l94 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1500 0 0 {name=M29 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1500 0 0 {name=M29 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 1470 0 1 {name=l95 lab=in}
 C {lab_pin.sym} 500 1530 0 1 {name=l96 lab=b5}
 C {lab_pin.sym} 460 1500 0 0 {name=l97 lab=trk}
 C {lab_pin.sym} 500 1500 0 1 {name=l98 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M30 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M30 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 1470 0 1 {name=l99 lab=in}
 C {lab_pin.sym} 740 1530 0 1 {name=l100 lab=b5}
 C {lab_pin.sym} 700 1500 0 0 {name=l101 lab=trkb}
@@ -239,23 +243,23 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l107 lab=b5}
 C {lab_pin.sym} 1220 1530 0 1 {name=l108 lab=vssa}
 C {lab_pin.sym} 1180 1500 0 0 {name=l109 lab=dn5}
 C {lab_pin.sym} 1220 1500 0 1 {name=l110 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C33 model=cap_cmim w=1.18e-6 l=1.18e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C33 model=cap_cmim w=37.1604814e-6 l=0.5995186e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l111 lab=tp}
 C {lab_pin.sym} 0 1830 0 0 {name=l112 lab=b4}
 T {bit 4, 16 units} -20 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 1800 0 0 {name=C34 model=cparasitic C=5.34f spiceprefix=X}
 C {lab_pin.sym} 240 1770 0 0 {name=l113 lab=b4}
 C {lab_pin.sym} 240 1830 0 0 {name=l114 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1800 0 0 {name=M35 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1800 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 1770 0 1 {name=l115 lab=in}
 C {lab_pin.sym} 500 1830 0 1 {name=l116 lab=b4}
 C {lab_pin.sym} 460 1800 0 0 {name=l117 lab=trk}
 C {lab_pin.sym} 500 1800 0 1 {name=l118 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1800 0 0 {name=M36 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1800 0 0 {name=M36 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 1770 0 1 {name=l119 lab=in}
 C {lab_pin.sym} 740 1830 0 1 {name=l120 lab=b4}
 C {lab_pin.sym} 700 1800 0 0 {name=l121 lab=trkb}
@@ -274,23 +278,23 @@ C {lab_pin.sym} 1220 1770 0 1 {name=l127 lab=b4}
 C {lab_pin.sym} 1220 1830 0 1 {name=l128 lab=vssa}
 C {lab_pin.sym} 1180 1800 0 0 {name=l129 lab=dn4}
 C {lab_pin.sym} 1220 1800 0 1 {name=l130 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C39 model=cap_cmim w=1.18e-6 l=1.18e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C39 model=cap_cmim w=18.2703114e-6 l=0.6096886e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l131 lab=tp}
 C {lab_pin.sym} 0 2130 0 0 {name=l132 lab=b3}
 T {bit 3, 8 units} -20 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 2100 0 0 {name=C40 model=cparasitic C=3.67f spiceprefix=X}
 C {lab_pin.sym} 240 2070 0 0 {name=l133 lab=b3}
 C {lab_pin.sym} 240 2130 0 0 {name=l134 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2100 0 0 {name=M41 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2100 0 0 {name=M41 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 2070 0 1 {name=l135 lab=in}
 C {lab_pin.sym} 500 2130 0 1 {name=l136 lab=b3}
 C {lab_pin.sym} 460 2100 0 0 {name=l137 lab=trk}
 C {lab_pin.sym} 500 2100 0 1 {name=l138 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2100 0 0 {name=M42 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2100 0 0 {name=M42 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 2070 0 1 {name=l139 lab=in}
 C {lab_pin.sym} 740 2130 0 1 {name=l140 lab=b3}
 C {lab_pin.sym} 700 2100 0 0 {name=l141 lab=trkb}
@@ -309,23 +313,23 @@ C {lab_pin.sym} 1220 2070 0 1 {name=l147 lab=b3}
 C {lab_pin.sym} 1220 2130 0 1 {name=l148 lab=vssa}
 C {lab_pin.sym} 1180 2100 0 0 {name=l149 lab=dn3}
 C {lab_pin.sym} 1220 2100 0 1 {name=l150 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C45 model=cap_cmim w=1.18e-6 l=1.18e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C45 model=cap_cmim w=8.8076399e-6 l=0.6323601e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l151 lab=tp}
 C {lab_pin.sym} 0 2430 0 0 {name=l152 lab=b2}
 T {bit 2, 4 units} -20 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 2400 0 0 {name=C46 model=cparasitic C=2.84f spiceprefix=X}
 C {lab_pin.sym} 240 2370 0 0 {name=l153 lab=b2}
 C {lab_pin.sym} 240 2430 0 0 {name=l154 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=M47 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2400 0 0 {name=M47 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 2370 0 1 {name=l155 lab=in}
 C {lab_pin.sym} 500 2430 0 1 {name=l156 lab=b2}
 C {lab_pin.sym} 460 2400 0 0 {name=l157 lab=trk}
 C {lab_pin.sym} 500 2400 0 1 {name=l158 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=M48 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=M48 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 2370 0 1 {name=l159 lab=in}
 C {lab_pin.sym} 740 2430 0 1 {name=l160 lab=b2}
 C {lab_pin.sym} 700 2400 0 0 {name=l161 lab=trkb}
@@ -344,23 +348,23 @@ C {lab_pin.sym} 1220 2370 0 1 {name=l167 lab=b2}
 C {lab_pin.sym} 1220 2430 0 1 {name=l168 lab=vssa}
 C {lab_pin.sym} 1180 2400 0 0 {name=l169 lab=dn2}
 C {lab_pin.sym} 1220 2400 0 1 {name=l170 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=C51 model=cap_cmim w=1.18e-6 l=1.18e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=C51 model=cap_cmim w=4.0287720e-6 l=0.6912280e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2670 0 0 {name=l171 lab=tp}
 C {lab_pin.sym} 0 2730 0 0 {name=l172 lab=b1}
 T {bit 1, 2 units} -20 2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 2700 0 0 {name=C52 model=cparasitic C=2.42f spiceprefix=X}
 C {lab_pin.sym} 240 2670 0 0 {name=l173 lab=b1}
 C {lab_pin.sym} 240 2730 0 0 {name=l174 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2700 0 0 {name=M53 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2700 0 0 {name=M53 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 2670 0 1 {name=l175 lab=in}
 C {lab_pin.sym} 500 2730 0 1 {name=l176 lab=b1}
 C {lab_pin.sym} 460 2700 0 0 {name=l177 lab=trk}
 C {lab_pin.sym} 500 2700 0 1 {name=l178 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2700 0 0 {name=M54 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2700 0 0 {name=M54 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 2670 0 1 {name=l179 lab=in}
 C {lab_pin.sym} 740 2730 0 1 {name=l180 lab=b1}
 C {lab_pin.sym} 700 2700 0 0 {name=l181 lab=trkb}
@@ -386,16 +390,16 @@ T {bit 0, one unit of 1.18 um square, about 2.09 fF} -20 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 3000 0 0 {name=C58 model=cparasitic C=2.21f spiceprefix=X}
 C {lab_pin.sym} 240 2970 0 0 {name=l193 lab=b0}
 C {lab_pin.sym} 240 3030 0 0 {name=l194 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3000 0 0 {name=M59 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3000 0 0 {name=M59 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 2970 0 1 {name=l195 lab=in}
 C {lab_pin.sym} 500 3030 0 1 {name=l196 lab=b0}
 C {lab_pin.sym} 460 3000 0 0 {name=l197 lab=trk}
 C {lab_pin.sym} 500 3000 0 1 {name=l198 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3000 0 0 {name=M60 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3000 0 0 {name=M60 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 2970 0 1 {name=l199 lab=in}
 C {lab_pin.sym} 740 3030 0 1 {name=l200 lab=b0}
 C {lab_pin.sym} 700 3000 0 0 {name=l201 lab=trkb}
@@ -421,16 +425,16 @@ T {dummy unit} -20 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 3300 0 0 {name=C64 model=cparasitic C=2.21f spiceprefix=X}
 C {lab_pin.sym} 240 3270 0 0 {name=l213 lab=bd}
 C {lab_pin.sym} 240 3330 0 0 {name=l214 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3300 0 0 {name=M65 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3300 0 0 {name=M65 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 500 3270 0 1 {name=l215 lab=in}
 C {lab_pin.sym} 500 3330 0 1 {name=l216 lab=bd}
 C {lab_pin.sym} 460 3300 0 0 {name=l217 lab=trk}
 C {lab_pin.sym} 500 3300 0 1 {name=l218 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3300 0 0 {name=M66 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3300 0 0 {name=M66 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 740 3270 0 1 {name=l219 lab=in}
 C {lab_pin.sym} 740 3330 0 1 {name=l220 lab=bd}
 C {lab_pin.sym} 700 3300 0 0 {name=l221 lab=trkb}

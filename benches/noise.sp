@@ -4,6 +4,8 @@
 .include ../build/xschem/isrc_n.spice
 .include ../build/xschem/integ.spice
 .include ../build/xschem/ota.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/dac_array.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -45,9 +47,42 @@ lgn vgn cmhold 1t
 lop outp cmhold 1t
 lon outn cmhold 1t
 
+* Comparator in its integration phase, driven through one DAC array
+* The array tracks ain with its top plate off, so ain reaches the comparator
+* with the array's own attenuation. pa and pb are held through current sensors
+* at the middle of their rise, so the sensors see the pair's drain currents.
+.param vtop={vdd/2 - 0.9*(vdd/2 - 0.2)}
+vtopcm topcm 0 {vtop}
+vain ain 0 dc {vdd/2} ac 0
+xdacz vdda 0 vref topcm ain ztop lo hi hi lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo dac_array
+lztop ztop topcm 1t
+xcmpz vdda 0 ztop topcm hi zoutp zoutn comparator
+vzhold zhold 0 0.15
+vzpa xcmpz.pa zholdp 0
+vzpb xcmpz.pb zholdn 0
+rzpa zholdp zhold 1m
+rzpb zholdn zhold 1m
+vzoa xcmpz.oa 0 0
+vzob xcmpz.ob 0 0
+hzp zhalf 0 vzpa 1
+hzn zsense zhalf vzpb -1
+
+* A free comparator for the length of the integration phase
+vclkz clkz 0 pwl(0 0 1n 0 1.03n {vdd})
+xcmpf vdda 0 topcm topcm clkz foutp foutn comparator
+
 .csparam vdd={vdd}
 
 .control
+tran 5p 8n uic
+let zmid = (v(xcmpf.oa) + v(xcmpf.ob)) / 2
+meas tran tclk when v(clkz)=$&vdd/2 rise=1
+meas tran tlatch when zmid=0.1 rise=1
+let tint = tlatch - tclk
+let tint_ns = tint * 1e9
+echo "comparator_tint_ns = $&tint_ns"
+set tint = $&tint
 op
 let isum = i(vsp) + i(vsn)
 noise v(sense) iref dec 20 100 100g
@@ -74,12 +109,29 @@ echo "ota_ps = $&ota_ps"
 
 * kT/C: auto-zero leaves 2kT C_H on each C_H and reset leaves kT C_F on each C_F.
 * The DAC's own kT/C is in the .noise above, through the tracking resistors. The
-* comparator is taken at its 0.15 mV budget, which no .noise run checks yet.
+* comparator comes from its own .noise run below.
 let kt = 1.380649e-23 * (273.15 + 27)
 let slope_volts = $slope / 0.64p
 let hold_ps = sqrt(2 * 2 * kt * 3.3p) / $slope * 1e12
 let feedback_ps = sqrt(2 * kt * 0.64p) / $slope * 1e12
-let comparator_ps = 0.15m / slope_volts * 1e12
+
+* Comparator: the pair's differential current noise integrated over its
+* integration window, against the signal charge gm v T of that window
+noise v(zsense) vain dec 20 1k 100g
+setplot noise5
+let zf = frequency
+let zh = sin(pi * zf * $tint) / (pi * zf)
+let zdensity = onoise_spectrum^2 * zh * zh * zf * ln(10) / 20
+let zcharge = sqrt(mean(zdensity) * length(zdensity))
+set zcharge = $&zcharge
+alter vain acmag=1
+ac lin 1 1k 1k
+let zgm = abs(v(zsense))
+set zgm = $&zgm
+setplot noise4
+let comparator_uv = $zcharge / ($zgm * $tint) * 1e6
+echo "comparator_uv = $&comparator_uv"
+let comparator_ps = comparator_uv * 1e-6 / slope_volts * 1e12
 echo "hold_ps = $&hold_ps"
 echo "feedback_ps = $&feedback_ps"
 echo "comparator_ps = $&comparator_ps"

@@ -32,9 +32,9 @@ rdda vdda_src vdda 0.1
 vddd vddd_src 0 {vdd}
 rddd vddd_src vddd 0.1
 
-* reference through the pin
+* Reference through the largest source impedance that the Ports table allows
 vref vref_src 0 {vrefv}
-rref vref_src vref 10
+rref vref_src vref 300
 
 * vcm from two 50 kohm rppd and 5 pF, as in the bias block. vdiv carries the
 * divider current so that it can be left out of the comparator energy.

@@ -34,7 +34,7 @@ A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_c
 | vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
 | vddd, vssd | supply | edge path and logic supply, same range |
 | iref | input | 10 uA reference current into the pin, from a source of 100 Mohm or more |
-| vref | input | 0.40 V ADC reference, decoupled on the macro (9.6 pF) |
+| vref | input | 0.40 V ADC reference, decoupled on the macro (9.6 pF), from a source of 300 ohm or less |
 | clk | input | memory clock; its first rising edge while arm is high opens the window |
 | q1, q2 | input | memory data outputs |
 | selq | input | 0 measures q1, 1 measures q2 |

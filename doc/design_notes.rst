@@ -73,3 +73,13 @@ Co-simulated logic cannot run a second transient
 ------------------------------------------------
 
 The first parasitic bench ran the 1 ns frame twice, with ``alterparam`` and ``reset`` between the runs. The second run stopped with "mismatched XSPICE/co-simulator input counts", because the Icarus instance under d_cosim does not restart. The bench now runs one transient with three 1 ns frames and switches the 100 fF in for the middle one, so the two outer frames bracket it.
+
+Tracking switches loaded the OTA
+--------------------------------
+
+Every DAC bit had the same tracking transmission gate (n 5 um, p 10 um, both 1 um long), sized for the MSB. With the integrator, bias and both DAC arrays as built in the ``loop`` bench, the differential unity-gain frequency was 5.1 MHz at tt and 3.7 MHz at ss_hot, against 9.0 MHz in the earlier bench, which rebuilt the DAC as one capacitor behind a resistor. The channel charge of eleven large gates on each output added about 1.3 pF to the OTA load. The gates now halve with the bit weight down to n 0.5 um and p 1 um, so each bit still tracks within 4 ns, and the same bench gives 7.2 MHz at tt and 5.0 MHz at ss_hot (schematic, ``signoff sim signoff/kagtac.toml loop`` at each corner). The measure bench at ss_hot then read 2.58 LSB of settling and 19 ps of error, down from 4.2 LSB and 21.8 ps (schematic, ``signoff sim signoff/kagtac.toml measure --corner ss_hot``, before the bias and edge-path changes of the same round).
+
+DAC capacitors drawn with m
+---------------------------
+
+Each binary DAC capacitor was one unit cap_cmim with m = 2^k. Copies made with m share one mismatch draw, so the MSB carried the 0.85 % of a single 1.39 um² unit instead of the 0.04 % of 512 units. Each bit is now one instance with the area and the perimeter of its units (a strip, for bits 1 to 9), which keeps its nominal weight at every corner and draws mismatch for its whole area. The layout still draws unit squares. With this in, 16 mismatch samples of the ``zero`` bench at ss, 1.08 V, 125 C with best-case MIM and worst-case rppd still read 105 to 128 (sigma 7.2 codes), so the DAC was not the main source of the zero-code spread (schematic, ``signoff sim crossings/kagtac.toml zero``).

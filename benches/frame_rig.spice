@@ -17,6 +17,12 @@
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2
+
+* Trapezoidal integration in place of gear for the whole-converter runs. At the same
+* tolerances it took a fifth fewer iterations in the zero bench at tt, and its sampled
+* outputs lay within 0.3 LSB of gear at reltol=1e-4 in the zero and parasitic benches at tt,
+* where gear at reltol=5e-4 lay up to 0.95 LSB away (schematic).
+.option method=trap
 .param tck=62.5n t0=1.135u tf=1u tr=30p
 
 * Supplies and references
@@ -36,7 +42,11 @@ vref vref_src 0 pwl(0 0 300n 0.4)
 rref vref_src vref 10
 
 * Clocks and reset
-vcclk cclk_src 0 pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck})
+* cclk pauses for nine cycles in the middle of the reset hold, where the logic only waits
+* and its reset is asynchronous. Each cclk edge costs about as many timepoints as an edge
+* in a conversion.
+vcclk cclk_src cclk_late pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck} 6)
+vcclk_late cclk_late 0 pulse(0 {vdd} {10n+15*tck} {tr} {tr} {tck/2-tr} {tck})
 rcclk cclk_src cclk 50
 * rst_n stays low for 0.7 us after the supplies are up, the time the 10 pF gate-line
 * filter capacitor on vbp needs to come down from vdda through its bypass

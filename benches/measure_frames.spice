@@ -64,7 +64,8 @@ rm1 m1_src mode1 50
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn
 + vdda#branch vddd#branch vref#branch iref
 let tend = t0 + 9 * tf + 1.6 * tck
-tran 1n $&tend uic
+* The print step only caps the timestep, which the edges set far lower
+tran 10n $&tend uic
 let vout = v(xdut.outn) - v(xdut.outp)
 let half = vdd / 2
 
@@ -76,10 +77,11 @@ foreach k 2 3 4 5 6 7 8 9
   let tsample = tstart + 6 * tck - 0.3n
   let tbefore = tsample - tck
   meas tran valid_f$k max v(valid) from=$&tnext to=$&tread
+  set frame = _f$k
   let code = 0
   foreach b 9 8 7 6 5 4 3 2 1 0
-    meas tran bit$b find v(code$b) at=$&tread
-    let code = code * 2 + (bit$b gt half)
+    meas tran bit$b$frame find v(code$b) at=$&tread
+    let code = code * 2 + (bit$b$frame gt half)
   end
   echo "code_f$k = $&code"
   meas tran vs_f$k find vout at=$&tsample

@@ -7,35 +7,24 @@ vclk clk_src 0 pwl(0 0 {t2} 0 {t2+tr} {vdd} {t2+10n} {vdd} {t2+10n+tr} 0)
 rclk clk_src clk 50
 vq1 q1_src 0 pwl(0 0 300n {vdd} {t2} {vdd} {t2+tr} 0 {t2+200n} 0 {t2+200n+tr} {vdd})
 rq1 q1_src q1 50
-vq2 q2_src 0 pwl(0 0 300n {vdd})
-rq2 q2_src q2 50
-vcoff coff_src 0 0
-rcoff coff_src clk_off 50
-vcoffd coffd_src 0 pwl(0 0 300n {vdd})
-rcoffd coffd_src clk_offd 50
-vsel selq_src 0 0
-rsel selq_src selq 50
-vqr qrise_src 0 0
-rqr qrise_src qrise 50
-vm0 m0_src 0 0
-rm0 m0_src mode0 50
-vm1 m1_src 0 0
-rm1 m1_src mode1 50
+.include idle_pins.spice
 
 .csparam vdd={vdd} t0={t0} tf={tf} tck={tck}
 
 .control
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn
 let tend = t0 + 2 * tf + 1.6 * tck
-tran 1n $&tend uic
+* The print step only caps the timestep, which the edges set far lower
+tran 10n $&tend uic
 let vout = v(xdut.outn) - v(xdut.outp)
 let half = vdd / 2
 let tread = t0 + 2 * tf + 1.5 * tck
 let tsample = t0 + tf + 6 * tck - 0.3n
+set frame = _f2
 let code = 0
 foreach b 9 8 7 6 5 4 3 2 1 0
-  meas tran bit$b find v(code$b) at=$&tread
-  let code = code * 2 + (bit$b gt half)
+  meas tran bit$b$frame find v(code$b) at=$&tread
+  let code = code * 2 + (bit$b$frame gt half)
 end
 echo "code = $&code"
 

@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sar_logic.sv
 
-.PHONY: all netlists rtl check test signoff clean
+.PHONY: all netlists rtl check test signoff q2 clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -29,6 +29,11 @@ signoff: all
 	signoff run signoff/kagtac.toml
 
 check: test signoff
+
+# The measure run with q2 rising takes as long as the measure bench, so it has its own
+# configuration and target. Its report stays in build/signoff/kagtac_q2.
+q2: all
+	signoff run sweeps/q2.toml
 
 clean:
 	rm -rf build

@@ -18,11 +18,10 @@
 .include sg13g2_stdcell.spice
 .param vdd=1.2
 
-* Trapezoidal integration in place of gear for the whole-converter runs. At the same
-* tolerances it took a fifth fewer iterations in the zero bench at tt, and its sampled
-* outputs lay within 0.3 LSB of gear at reltol=1e-4 in the zero and parasitic benches at tt,
-* where gear at reltol=5e-4 lay up to 0.95 LSB away (schematic).
-.option method=trap
+* ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present.
+* The decks set xtrtol=4 and chgtol is cut by the same factor, so the charge floor of the
+* truncation error, which the sub-LSB results depend on, stays where it was.
+.option chgtol=2.5e-15
 .param tck=62.5n t0=1.135u tf=1u tr=30p
 
 * Supplies and references

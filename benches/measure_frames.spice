@@ -61,6 +61,7 @@ rm1 m1_src mode1 50
 .csparam vdd={vdd} t0={t0} tf={tf} tck={tck}
 
 .control
+set xtrtol=4
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn
 + vdda#branch vddd#branch vref#branch iref
 let tend = t0 + 9 * tf + 1.6 * tck

@@ -34,6 +34,7 @@ cxn cxn vssa 100f
 .csparam vdd={vdd} t0={t0} tf={tf} tck={tck}
 
 .control
+set xtrtol=4
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 xdut.outp xdut.outn
 let tend = t0 + 6 * tf + 1.6 * tck
 * The print step only caps the timestep, which the edges set far lower

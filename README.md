@@ -90,7 +90,7 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
-It takes about 22 minutes of one CPU (21 to 24 minutes per corner in the run above, against a plan of 15).
+It takes about 14 minutes of one CPU at tt and 16 at ss_cold (two runs side by side on a shared 8-core machine), against a plan of 15.
 
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 

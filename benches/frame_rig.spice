@@ -17,6 +17,11 @@
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2
+
+* ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present.
+* The decks set xtrtol=4 and chgtol is cut by the same factor, so the charge floor of the
+* truncation error, which the sub-LSB results depend on, stays where it was.
+.option chgtol=2.5e-15
 .param tck=62.5n t0=1.135u tf=1u tr=30p
 
 * Supplies and references
@@ -36,7 +41,11 @@ vref vref_src 0 pwl(0 0 300n 0.4)
 rref vref_src vref 10
 
 * Clocks and reset
-vcclk cclk_src 0 pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck})
+* cclk pauses for nine cycles in the middle of the reset hold, where the logic only waits
+* and its reset is asynchronous. Each cclk edge costs about as many timepoints as an edge
+* in a conversion.
+vcclk cclk_src cclk_late pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck} 6)
+vcclk_late cclk_late 0 pulse(0 {vdd} {10n+15*tck} {tr} {tr} {tck/2-tr} {tck})
 rcclk cclk_src cclk 50
 * rst_n stays low for 0.7 us after the supplies are up, the time the 10 pF gate-line
 * filter capacitor on vbp needs to come down from vdda through its bypass

@@ -399,14 +399,18 @@ C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CSN model=cap_cmim w=8.15e-6 l=8.1
 C {lab_pin.sym} 300 1570 0 0 {name=l191 lab=outn}
 C {lab_pin.sym} 300 1630 0 0 {name=l192 lab=ctl}
 T {0.1 pF, half of CR so the refresh moves it by two thirds a frame} 280 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MLK l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MA l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 620 1570 0 1 {name=l193 lab=ctl}
-C {lab_pin.sym} 580 1600 0 0 {name=l194 lab=tnp}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 620 1570 0 1 {name=l193 lab=anc}
+C {lab_pin.sym} 580 1600 0 0 {name=l194 lab=rs}
 C {lab_pin.sym} 620 1630 0 1 {name=l195 lab=vcr}
 C {lab_pin.sym} 620 1600 0 1 {name=l196 lab=vssa}
-T {sets the DC level of ctl, slower than the refresh} 580 1650 0 0 0.2 0.2 {}
+T {ties ctl to the replica level through RA in reset only, so the sense caps settle in every reset and the hold frame leaves no CM offset} 580 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 3200 0 0 {name=RA w=0.5e-6 l=48e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 3170 0 0 {name=l600 lab=ctl}
+C {lab_pin.sym} 600 3230 0 0 {name=l601 lab=anc}
+T {25 k: the reset CM settles within 4 mV of its periodic level after the power-up reset, yet the CM loop keeps its gain} 580 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=CRP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l197 lab=crpt}
 C {lab_pin.sym} 900 1630 0 0 {name=l198 lab=crpb}

@@ -40,7 +40,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l22 lab=iref}
 C {lab_pin.sym} 820 30 0 1 {name=l23 lab=vbn}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=hold}
 C {lab_pin.sym} 820 0 0 1 {name=l25 lab=vssa}
-T {bypass of RN while rst_n is low, NMOS half: 8 um, so it still conducts at ss_cold with vbn near 0.47 V} 760 50 0 0 0.2 0.2 {}
+T {RN bypass while rst_n is low, NMOS half, wide to conduct at ss_cold} 760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN2 l=2u w=9.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.176p ad=1.216p ps=7.76u pd=3.96u}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l26 lab=vbpr}
 C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=vssa}
 C {lab_pin.sym} 980 0 0 0 {name=l28 lab=iref}
 C {lab_pin.sym} 1020 0 0 1 {name=l29 lab=vssa}
-T {30 uA into the source replica: three diode currents set the 4 pF line from vdda within reset} 960 50 0 0 0.2 0.2 {}
+T {30 uA into the source replica, so CP comes down from vdda within reset} 960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPB l=1u w=19.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.352p ad=2.432p ps=14.16u pd=7.16u}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l30 lab=vdda}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=vbpr}
 C {lab_pin.sym} 1180 0 0 0 {name=l32 lab=vbpr}
 C {lab_pin.sym} 1220 0 0 1 {name=l33 lab=vdda}
-T {three fingers of 6.4 um, at the source MP1's current density} 1160 50 0 0 0.2 0.2 {}
+T {three tenths of MP1, at its current density} 1160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RP w=0.5u l=192u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l34 lab=vbpr}
 C {lab_pin.sym} 1400 30 0 0 {name=l35 lab=vbp}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l38 lab=vbp}
 C {lab_pin.sym} 1820 30 0 1 {name=l39 lab=vbpr}
 C {lab_pin.sym} 1780 0 0 0 {name=l40 lab=rst_n}
 C {lab_pin.sym} 1820 0 0 1 {name=l41 lab=vdda}
-T {bypass of RP, PMOS half: carries the start from vdda; 2 um, since its off-state leak at 125 C lifts vbp through RP} 1760 50 0 0 0.2 0.2 {}
+T {RP bypass, PMOS half for the start from vdda; small, since its leak at 125 C lifts vbp through RP} 1760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MHP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -103,7 +103,7 @@ T {50 uA through the cascode and switch bias string, so vswp charges its 20 pF w
 C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CSW model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=l56 lab=vswp}
 C {lab_pin.sym} 800 280 0 0 {name=l57 lab=vdda}
-T {5 pF of the 20 pF that hold the pair drivers' low rail through each edge} 760 300 0 0 0.2 0.2 {}
+T {low rail reservoir, 5 pF to vdda} 760 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPC l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1620 220 0 1 {name=l66 lab=vdda}
 C {lab_pin.sym} 1620 280 0 1 {name=l67 lab=vswn}
 C {lab_pin.sym} 1580 250 0 0 {name=l68 lab=vbsw}
 C {lab_pin.sym} 1620 250 0 1 {name=l69 lab=vdda}
-T {50 uA through the NMOS cascode and switch bias string, mirrored from its own diode MPS} 1560 300 0 0 0.2 0.2 {}
+T {50 uA through the NMOS cascode and switch bias string} 1560 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=RSWN w=0.5u l=4.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 220 0 0 {name=l70 lab=vswn}
 C {lab_pin.sym} 1800 280 0 0 {name=l71 lab=vcn}
@@ -135,7 +135,7 @@ T {2.4 kohm: switch high level 0.12 V over vcn} 1760 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 250 0 0 {name=CSWN model=cap_cmim w=66.4u l=66.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 220 0 0 {name=l72 lab=vswn}
 C {lab_pin.sym} 2000 280 0 0 {name=l73 lab=vssa}
-T {6.6 pF of the 20 pF that hold the pair drivers' high rail through each edge} 1960 300 0 0 0.2 0.2 {}
+T {high rail reservoir, 6.6 pF to vssa} 1960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCN w=0.5u l=11.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 470 0 0 {name=l74 lab=vcn}
 C {lab_pin.sym} 200 530 0 0 {name=l75 lab=cnd}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 220 970 0 1 {name=l108 lab=vbn}
 C {lab_pin.sym} 220 1030 0 1 {name=l109 lab=iref}
 C {lab_pin.sym} 180 1000 0 0 {name=l110 lab=rst_n}
 C {lab_pin.sym} 220 1000 0 1 {name=l111 lab=vdda}
-T {bypass of RN, PMOS half, so the pair conducts whatever vbn is at power-up} 160 1050 0 0 0.2 0.2 {}
+T {RN bypass, PMOS half for the start-up} 160 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MDN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 420 970 0 1 {name=l112 lab=vbn}
 C {lab_pin.sym} 420 1030 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} 380 1000 0 0 {name=l114 lab=rst_n}
 C {lab_pin.sym} 420 1000 0 1 {name=l115 lab=vssa}
-T {dummy on the filtered side takes back the bypass's turn-off charge; 3 um nulls it with the PMOS half at the corners} 360 1050 0 0 0.2 0.2 {}
+T {dummy on the filtered side takes back the bypass's turn-off charge; 3 um balances it against the PMOS half} 360 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MBPN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 620 970 0 1 {name=l116 lab=vbpr}
 C {lab_pin.sym} 620 1030 0 1 {name=l117 lab=vbp}
 C {lab_pin.sym} 580 1000 0 0 {name=l118 lab=hold}
 C {lab_pin.sym} 620 1000 0 1 {name=l119 lab=vssa}
-T {bypass of RP, NMOS half: gate at vdda, so it conducts at ss_cold where vbp sits near 0.48 V} 560 1050 0 0 0.2 0.2 {}
+T {RP bypass, NMOS half, gate at vdda so it conducts at ss_cold} 560 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MDP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 820 970 0 1 {name=l120 lab=vbp}
 C {lab_pin.sym} 820 1030 0 1 {name=l121 lab=vbp}
 C {lab_pin.sym} 780 1000 0 0 {name=l122 lab=rst_n}
 C {lab_pin.sym} 820 1000 0 1 {name=l123 lab=vssa}
-T {dummy for the RP bypass, as MDN} 760 1050 0 0 0.2 0.2 {}
+T {RP bypass dummy, as MDN} 760 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MN6 l=2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.088p ad=1.088p ps=7.08u pd=7.08u}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1020 970 0 1 {name=l124 lab=vbsw}
 C {lab_pin.sym} 1020 1030 0 1 {name=l125 lab=vssa}
 C {lab_pin.sym} 980 1000 0 0 {name=l126 lab=iref}
 C {lab_pin.sym} 1020 1000 0 1 {name=l127 lab=vssa}
-T {10 uA for MP4's diode} 960 1050 0 0 0.2 0.2 {}
+T {10 uA for MPS} 960 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPS l=1u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.176p ad=2.176p ps=13.48u pd=13.48u}
@@ -244,12 +244,12 @@ C {lab_pin.sym} 1220 970 0 1 {name=l128 lab=vdda}
 C {lab_pin.sym} 1220 1030 0 1 {name=l129 lab=vbsw}
 C {lab_pin.sym} 1180 1000 0 0 {name=l130 lab=vbsw}
 C {lab_pin.sym} 1220 1000 0 1 {name=l131 lab=vdda}
-T {MP4's own diode: on vbpr, MP4 waited for CP to discharge and its drain coupled the rising vswn into vbp} 1160 1050 0 0 0.2 0.2 {}
+T {own diode for MP4: on vbpr it waited for CP and coupled the rising vswn into vbp} 1160 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=CSW2 model=cap_cmim w=99.6u l=99.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 970 0 0 {name=l132 lab=vswp}
 C {lab_pin.sym} 1400 1030 0 0 {name=l133 lab=vssa}
-T {15 pF to vssa: with CSW the rail starts near a quarter of vdda, close to its level, and not at vdda} 1360 1050 0 0 0.2 0.2 {}
+T {15 pF to vssa, so vswp starts near its level at power-up and not at vdda} 1360 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CSWN2 model=cap_cmim w=93.9u l=93.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 970 0 0 {name=l134 lab=vswn}
 C {lab_pin.sym} 1600 1030 0 0 {name=l135 lab=vdda}
-T {13.2 pF to vdda: the rail starts near two thirds of vdda, so it settles before rst_n rises} 1560 1050 0 0 0.2 0.2 {}
+T {13.2 pF to vdda, so vswn starts near its level at power-up} 1560 1050 0 0 0.2 0.2 {}

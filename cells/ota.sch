@@ -406,11 +406,11 @@ C {lab_pin.sym} 620 1570 0 1 {name=l193 lab=anc}
 C {lab_pin.sym} 580 1600 0 0 {name=l194 lab=rs}
 C {lab_pin.sym} 620 1630 0 1 {name=l195 lab=vcr}
 C {lab_pin.sym} 620 1600 0 1 {name=l196 lab=vssa}
-T {ties ctl to the replica level through RA in reset only, so the sense caps settle in every reset and the hold frame leaves no CM offset} 580 1650 0 0 0.2 0.2 {}
+T {ties ctl to the replica level in reset, so every reset leaves the sense caps in the same state} 580 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 3200 0 0 {name=RA w=0.5e-6 l=48e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 3170 0 0 {name=l600 lab=ctl}
 C {lab_pin.sym} 600 3230 0 0 {name=l601 lab=anc}
-T {25 k: the reset CM settles within 4 mV of its periodic level after the power-up reset, yet the CM loop keeps its gain} 580 3250 0 0 0.2 0.2 {}
+T {25 k, weak beside the CM loop} 580 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=CRP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l197 lab=crpt}
 C {lab_pin.sym} 900 1630 0 0 {name=l198 lab=crpb}

@@ -37,8 +37,9 @@ vssd vssd_src 0 0
 rssd vssd_src vssd 0.1
 iref 0 iref pwl(0 0 300n 10u)
 riref iref 0 100meg
+* vref through the largest source impedance that the Ports table allows
 vref vref_src 0 pwl(0 0 300n 0.4)
-rref vref_src vref 10
+rref vref_src vref 300
 
 * Clocks and reset
 * cclk pauses for nine cycles in the middle of the reset hold, where the logic only waits

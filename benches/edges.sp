@@ -4,6 +4,10 @@ edges: edge path window, skew and edge cases
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/pair_drivers.spice
+.include ../build/xschem/isrc_p.spice
+.include ../build/xschem/isrc_n.spice
 .include ../spice/edge_path.spice
 
 .param vdd=1.2
@@ -16,15 +20,13 @@ vvdda vdda 0 {vdd}
 vvssd vssd 0 0
 vvssa vssa 0 0
 
-* Switch levels
-* The bias block sets these through about 10 kohm onto 20 pF, so each pair
-* driver edge shows up as a small step on vswp or vswn.
-vswp_src swp_src vssa 0.35
-rswp swp_src vswp 10k
-xdswp vswp vssa cap_cmim w=115.5u l=115.5u
-vswn_src swn_src vssa 0.85
-rswn swn_src vswn 10k
-xdswn vswn vssa cap_cmim w=115.5u l=115.5u
+* Bias
+iiref vdda iref 10u
+rirefpar vdda iref 100meg
+vrst rst_src vssa {vdd}
+rrst rst_src rst_n 50
+xbias vdda vssa iref rst_n vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
+xriota vdda iota vssa rppd w=0.5u l=38u m=1 b=0
 
 * Stimulus
 * One case in each 100 ns slot from 100 ns on. arm is high from 10 ns to
@@ -95,16 +97,21 @@ rarm arm_src arm 50
 vrs rs_src vssd 0
 rrs rs_src rs 50
 
-xdut vddd vssd vdda vssa vswp vswn clk q1 q2 clk_off clk_offd selq qrise mode1 mode0 arm rs
-+ sph spd snh snd wopen wlive edge_path
+xdut vddd vssd clk q1 q2 clk_off clk_offd selq qrise mode1 mode0 arm rs
++ wph wpd wnh wnd wopen wlive edge_path
 xlwopen wopen vssd cap_cmim w=2.6u l=2.6u
 xlwlive wlive vssd cap_cmim w=2.6u l=2.6u
 
-* Switch gate loads
-xlsph sph vssa cap_cmim w=5.77u l=5.77u
-xlspd spd vssa cap_cmim w=5.77u l=5.77u
-xlsnh snh vssa cap_cmim w=5.77u l=5.77u
-xlsnd snd vssa cap_cmim w=5.77u l=5.77u
+* Pair drivers and the steering pairs they drive
+* C_H stands in for the integrator, reset to vcm through 1 kohm so that the
+* long windows of slots 5 and 6 do not pull the pairs out of saturation.
+xdrivers wph wpd wnh wnd vdda vssa vswp vswn sph spd snh snd pair_drivers
+xsource vdda vssa vbp vcp sph spd chp isrc_p
+xsink vdda vssa vbn vcn snh snd chn isrc_n
+xchp chp vssa cap_cmim w=46.9u l=46.9u m=1
+xchn chn vssa cap_cmim w=46.9u l=46.9u m=1
+xrchp chp vcm vssa rppd w=0.5u l=1.9u m=1 b=0
+xrchn chn vcm vssa rppd w=0.5u l=1.9u m=1 b=0
 
 .control
 save v(sph) v(spd) v(snh) v(snd) v(vswp) v(vswn) v(arm)
@@ -185,7 +192,7 @@ let slot_of[10] = 9
 * window pushes charge into vswp and vswn and slot 1 runs before they have
 * reached the level that the later slots share.
 let gain = (window[12] - window[9]) / 1600
-let deviation = vector(5)
+let deviation = vector(4)
 let deviation[0] = window[10] - window[9] - 100 * gain
 let deviation[1] = window[11] - window[9] - 500 * gain
 let deviation[2] = window[15] - window[9] - 1000 * gain
@@ -204,6 +211,28 @@ let p_open_share = (p_open - swp_level) / (vdd - swp_level)
 let p_close_share = (p_close - swp_level) / (vdd - swp_level)
 let n_open_share = n_open / swn_level
 let n_close_share = n_close / swn_level
+
+* Switch gate edges, 10 to 90% of each swing (1.6 ns case)
+let t_shut = close[12]
+let t_start = t_shut - window[12] * 1e-12
+let p_low = swp_level + 0.1 * (vdd - swp_level)
+let p_high = swp_level + 0.9 * (vdd - swp_level)
+let n_low = 0.1 * swn_level
+let n_high = 0.9 * swn_level
+let from_open = t_start - 0.5n
+let from_close = t_shut - 0.5n
+meas tran sph_f1 when v(sph)=$&p_high fall=1 td=$&from_open
+meas tran sph_f2 when v(sph)=$&p_low fall=1 td=$&from_open
+meas tran sph_r1 when v(sph)=$&p_low rise=1 td=$&from_close
+meas tran sph_r2 when v(sph)=$&p_high rise=1 td=$&from_close
+meas tran snh_r1 when v(snh)=$&n_low rise=1 td=$&from_open
+meas tran snh_r2 when v(snh)=$&n_high rise=1 td=$&from_open
+meas tran snh_f1 when v(snh)=$&n_high fall=1 td=$&from_close
+meas tran snh_f2 when v(snh)=$&n_low fall=1 td=$&from_close
+let sph_open_ps = (sph_f2 - sph_f1) * 1e12
+let sph_close_ps = (sph_r2 - sph_r1) * 1e12
+let snh_open_ps = (snh_r2 - snh_r1) * 1e12
+let snh_close_ps = (snh_f2 - snh_f1) * 1e12
 
 * Charge pushed into vswp and vswn by the opening and closing edges (1.6 ns case)
 let t_close = close[12]
@@ -250,6 +279,7 @@ foreach name window_1ns_ps skew_ps q2_rise_skew_ps short_high_ps second_edge_ps 
 end
 print p_open_share p_close_share n_open_share n_close_share
 print swp_open_fc swp_close_fc swn_open_fc swn_close_fc
+print sph_open_ps sph_close_ps snh_open_ps snh_close_ps
 .endc
 
 .end

@@ -1,5 +1,6 @@
-* tac_core: current sources, integrator and OTA (the drawn core)
-.subckt tac_core vdda vssa vbp vcp vbn vcn vcm iota vref sph spd snh snd sh shb rs rsb pre preb outp outn
+* tac_core: pair drivers, current sources, integrator and OTA (the drawn core)
+.subckt tac_core vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn
+xdrivers wph wpd wnh wnd vdda vssa vswp vswn sph spd snh snd pair_drivers
 xsource vdda vssa vbp vcp sph spd chp isrc_p
 xsink vdda vssa vbn vcn snh snd chn isrc_n
 xinteg vdda vssa chp chn vgp vgn outp outn vref sh shb rs rsb pre preb integ

@@ -212,28 +212,6 @@ let p_close_share = (p_close - swp_level) / (vdd - swp_level)
 let n_open_share = n_open / swn_level
 let n_close_share = n_close / swn_level
 
-* Switch gate edges, 10 to 90% of each swing (1.6 ns case)
-let t_shut = close[12]
-let t_start = t_shut - window[12] * 1e-12
-let p_low = swp_level + 0.1 * (vdd - swp_level)
-let p_high = swp_level + 0.9 * (vdd - swp_level)
-let n_low = 0.1 * swn_level
-let n_high = 0.9 * swn_level
-let from_open = t_start - 0.5n
-let from_close = t_shut - 0.5n
-meas tran sph_f1 when v(sph)=$&p_high fall=1 td=$&from_open
-meas tran sph_f2 when v(sph)=$&p_low fall=1 td=$&from_open
-meas tran sph_r1 when v(sph)=$&p_low rise=1 td=$&from_close
-meas tran sph_r2 when v(sph)=$&p_high rise=1 td=$&from_close
-meas tran snh_r1 when v(snh)=$&n_low rise=1 td=$&from_open
-meas tran snh_r2 when v(snh)=$&n_high rise=1 td=$&from_open
-meas tran snh_f1 when v(snh)=$&n_high fall=1 td=$&from_close
-meas tran snh_f2 when v(snh)=$&n_low fall=1 td=$&from_close
-let sph_open_ps = (sph_f2 - sph_f1) * 1e12
-let sph_close_ps = (sph_r2 - sph_r1) * 1e12
-let snh_open_ps = (snh_r2 - snh_r1) * 1e12
-let snh_close_ps = (snh_f2 - snh_f1) * 1e12
-
 * Charge pushed into vswp and vswn by the opening and closing edges (1.6 ns case)
 let t_close = close[12]
 let t_open = t_close - window[12] * 1e-12
@@ -253,6 +231,26 @@ let swp_open_fc = (p_b - p_a) * 20e3
 let swp_close_fc = (p_d - p_c) * 20e3
 let swn_open_fc = (n_b - n_a) * 20e3
 let swn_close_fc = (n_d - n_c) * 20e3
+
+* Switch gate edges, 10 to 90% of each swing (1.6 ns case)
+let p_low = swp_level + 0.1 * (vdd - swp_level)
+let p_high = swp_level + 0.9 * (vdd - swp_level)
+let n_low = 0.1 * swn_level
+let n_high = 0.9 * swn_level
+let from_open = t_open - 0.5n
+let from_close = t_close - 0.5n
+meas tran sph_f1 when v(sph)=$&p_high fall=1 td=$&from_open
+meas tran sph_f2 when v(sph)=$&p_low fall=1 td=$&from_open
+meas tran sph_r1 when v(sph)=$&p_low rise=1 td=$&from_close
+meas tran sph_r2 when v(sph)=$&p_high rise=1 td=$&from_close
+meas tran snh_r1 when v(snh)=$&n_low rise=1 td=$&from_open
+meas tran snh_r2 when v(snh)=$&n_high rise=1 td=$&from_open
+meas tran snh_f1 when v(snh)=$&n_high fall=1 td=$&from_close
+meas tran snh_f2 when v(snh)=$&n_low fall=1 td=$&from_close
+let sph_open_ps = (sph_f2 - sph_f1) * 1e12
+let sph_close_ps = (sph_r2 - sph_r1) * 1e12
+let snh_open_ps = (snh_r2 - snh_r1) * 1e12
+let snh_close_ps = (snh_f2 - snh_f1) * 1e12
 
 * A case whose slot does not hold exactly one full window prints as failed.
 * The short-high and second-edge cases also need the 1 ns case, and the

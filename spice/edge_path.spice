@@ -53,8 +53,8 @@ xcsel clksel clk1m clk2m selq vddd vssd sg13g2_mux2_1
 
 * Skew
 * An rppd-cap_cmim delay holds the Q event back, so a zero interval still
-* reaches the pair drivers as a clean window (270 ps at tt, 190 ps at ff_cold
-* and 420 ps at ss_cold in the edges bench, schematic). The CLK path has the
+* reaches the pair drivers as a clean window (185 ps at ff_cold, 266 ps at tt
+* and 413 ps at ss_cold in the edges bench, schematic). The CLK path has the
 * same four inverters, so only the RC and the slow ramp it gives the second
 * inverter make the skew.
 xskew1 qskew1 qsel vddd vssd sg13g2_inv_2

@@ -93,10 +93,12 @@ xwnb wpd wnp vddd vssd sg13g2_inv_8
 * Window flags for the logic
 * wlive is the window without arm, so the cclk edge that ends arm still reads
 * it (overrange). wopen records that a window opened at all and holds until
-* the integrator reset (no window reads 0). A small buffer keeps both off w.
+* the integrator reset (no window reads 0). It samples q_seen_n when clk_seen
+* rises rather than taking w as its clock, because a zero interval gives w a
+* pulse too short and low to clock a flop at ss, 125 C with best-case MIM.
 xwl wlive w vddd vssd sg13g2_buf_1
 xrsn rsn rs vddd vssd sg13g2_inv_1
-xwof wopen wopen_n wlive one rsn vddd vssd sg13g2_dfrbp_1
+xwof wopen wopen_n clk_seen q_seen_n rsn vddd vssd sg13g2_dfrbp_1
 
 * Wire loads
 xc_wlive wlive vssd cparasitic c=10f

@@ -1,5 +1,6 @@
 * kagtac frame rig: models, netlists, supplies, references, cclk, rst_n and the macro with its loads
 .include ../build/xschem/bias.spice
+.include ../build/xschem/pair_drivers.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
 .include ../build/xschem/integ.spice

@@ -99,11 +99,11 @@ C {lab_pin.sym} 420 280 0 1 {name=l53 lab=vgn}
 C {lab_pin.sym} 380 250 0 0 {name=l54 lab=rsb}
 C {lab_pin.sym} 420 250 0 1 {name=l55 lab=vdda}
 T {PMOS half, N side} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP model=cap_cmim w=15.43u l=15.43u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP model=cap_cmim w=15.05u l=15.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l56 lab=vgp}
 C {lab_pin.sym} 600 280 0 0 {name=l57 lab=platep}
-T {C_pre 0.36 pF = 0.567 C_F: takes about 68 LSB back from the 320 ps window skew} 560 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN model=cap_cmim w=15.43u l=15.43u m=1 spiceprefix=X}
+T {C_pre 0.342 pF = 0.539 C_F: steps the output to 40 LSB below code 0, and the window skew (265 ps at tt) lifts a zero interval clear of it} 560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN model=cap_cmim w=15.05u l=15.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=l58 lab=vgn}
 C {lab_pin.sym} 800 280 0 0 {name=l59 lab=platen}
 T {C_pre, N side} 760 300 0 0 0.2 0.2 {}

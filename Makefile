@@ -5,8 +5,8 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sar_logic.sv
 
-.PHONY: all netlists rtl check test signoff q2 clean
-all: netlists rtl
+.PHONY: all netlists rtl check test signoff q2 crossings clean
+all: netlists rtl build/tac_core.spice
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,11 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+# The integrator core in one netlist, for its own configuration
+CORE_CELLS := pair_drivers isrc_p isrc_n integ ota
+build/tac_core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_CELLS)) spice/tac_core.spice
+	cat $^ > $@
 
 rtl: build/rtl/sar_logic.vvp
 
@@ -25,8 +30,10 @@ build/rtl/sar_logic.vvp: $(RTL)
 test: all
 	tclsh tests/all.tcl
 
+# Every configuration in signoff/ runs, even after one of them fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run signoff/kagtac.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
@@ -34,6 +41,10 @@ check: test signoff
 # configuration and target. Its report stays in build/signoff/kagtac_q2.
 q2: all
 	signoff run sweeps/q2.toml
+
+# Crossings of the ranges outside the locked corners, run once before the corners close
+crossings: all
+	signoff run crossings/kagtac.toml
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ xbias vdda 0 iref rst vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
 * frame B at tb (a 2.3 ns window). Cycle n of a frame starts at n tck.
 .param t0={9.5*tck} ta={t0} tb={t0+16*tck} tw=20n
 .param wa=0.3n wb=2.3n
+.csparam ta={ta} tb={tb}
 
 * Phases as the logic drives them
 * sh low 15.5 to 1.0, rs high 6.5 to 15.0, pre high 1.0 to 6.5,

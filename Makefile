@@ -44,7 +44,7 @@ q2: all
 
 # Crossings of the ranges outside the locked corners, run once before the corners close
 crossings: all
-	signoff run crossings/kagtac.toml
+	signoff run crossings/kagtac_crossings.toml
 
 clean:
 	rm -rf build

@@ -83,3 +83,38 @@ DAC capacitors drawn with m
 ---------------------------
 
 Each binary DAC capacitor was one unit cap_cmim with m = 2^k. Copies made with m share one mismatch draw, so the MSB carried the 0.85 % of a single 1.39 um² unit instead of the 0.04 % of 512 units. Each bit is now one instance with the area and the perimeter of its units (a strip, for bits 1 to 9), which keeps its nominal weight at every corner and draws mismatch for its whole area. The layout still draws unit squares. With this in, 16 mismatch samples of the ``zero`` bench at ss, 1.08 V, 125 C with best-case MIM and worst-case rppd still read 105 to 128 (sigma 7.2 codes), so the DAC was not the main source of the zero-code spread (schematic, ``signoff sim crossings/kagtac.toml zero``).
+
+Filter bypass weak at the slow corners
+--------------------------------------
+
+The PMOS bypass of the vbp filter resistor had its gate at 0 V and its source at vbp, 0.48 V at ss_cold, so it barely conducted, and vbp was still 7 mV above its diode in the offset frame (bias block alone, with the frame rig's supply ramp and reset, scratch transient). Two more causes showed once the bypass conducted. The 4 pF filter capacitor discharged from vdda through the 1/gm of a 10 uA diode, and the 20 pF switch rails charged late and coupled into vbn and vbpr as they rose. Each bypass is now a wide NMOS on the reset level with a small PMOS and a dummy on the filtered side, the vbp diode runs at 30 uA, the vswn string has its own diode, and each rail capacitor is split between vdda and vssa, so the rails start near their levels. In the same transient vbp and vbn stay within 0.025 mV of their diodes from the offset frame on at every corner. The change costs about 36 uW at tt.
+
+First frame after reset read low
+--------------------------------
+
+With rst_n released 2 us late, the first frame after the hold frame sampled 104.0 LSB at ss_cold against 109.2 to 109.8 LSB in every later frame. The SC-CMFB sense capacitors kept their power-up charge through reset and the hold frame, because the refresh capacitors move charge only when rs falls, once a frame. The first auto-zero then left the C_H top plates 90 mV high, and the PMOS steering pair left saturation in the first window. The CMFB leak device is replaced by a 25 kohm rppd and an NMOS switch on rs from the control node to the replica level, so every reset phase ends in the same CMFB state. In a whole-converter scratch run (zero, zero, zero, 2 ns, zero frames, schematic) the first frame now reads 60.41 LSB against 60.84 to 60.91 at tt, and 106.26 against 109.52 to 109.93 at ss_cold. The C_H common mode is the same in every frame. The 3.3 LSB left at ss_cold comes with the edge path's first switching after reset, whose switch-gate edges arrive 1 to 8 ps later than in later frames, and is not traced further.
+
+Standard cells on the switch rails
+----------------------------------
+
+The source-pair drivers were sg13g2 NOR2 cells with VSS on vswp, and the sink-pair drivers NAND2 cells with VDD on vswn. Placed, every standard cell taps the substrate under VSS and its n-well under VDD, so vswp would be shorted to the substrate and vswn to the neighbours' wells. The schematic could not show it, because the cell model ties the bodies to the supply pins. The drivers are now the custom cell ``pair_drivers`` inside the integrator core, with every NMOS body on vssa and the sink drivers' PMOS in an n-well of their own on vswn. The edge path reaches them through sg13g2 inverters on vddd.
+
+Zero-interval window too wide on the real rails
+-----------------------------------------------
+
+With vswp and vswn fed from the bias block in the ``edges`` bench instead of fixed 0.35 V and 0.85 V sources, the zero-interval window read about 550 ps at ss_cold, over the 450 ps of its row. The fixed rail had hidden about 150 ps of slow NOR2 pull-down. The gate-delay part of the skew also spread about 2.5 times over the corners and did not track C_F. The CLK path now carries a copy of the four skew inverters, so only the rppd and cap_cmim delay and the slow ramp it gives the second inverter are left, and the skew rppd grew from 16.7 to 21.7 um. The window now reads 265, 361, 414 and 185 ps at tt, ss_hot, ss_cold and ff_cold (schematic, ``edges`` bench). A first static gating of the sources with an XOR and a NAND2 made the Q path 52 ps slower than the CLK path at ss_cold; an XNOR and an AND2 leave 11 ps.
+
+Pedestal fell with the shorter skew
+-----------------------------------
+
+The shorter skew took the zero code at ff_cold to 15, under the 16 of its row (schematic, ``zero`` bench). C_pre went from 0.567 C_F to 0.539 C_F (15.05 um square per side).
+
+No-window flag lost at a passives crossing
+------------------------------------------
+
+At ss, 1.08 V and 125 C with worst-case rppd and best-case MIM, the shorter skew left wlive at only 0.87 V, the wopen flop never set, and the logic returned code 0 for a zero interval. The ``edges`` bench does not check wopen, so it did not show this. The wopen flop now samples the Q flop when the CLK flop sets, so it records that a window opened whatever its width.
+
+What sets the cost of a frame bench
+-----------------------------------
+
+A profiled zero run at tt took 9,550 accepted and 2,199 rejected timepoints for 3.2 us, with 88 % of the time in device evaluation. An idle cclk cycle costs about 128 points and a conversion cycle about 300, most of them in the first 0.5 ns after each cclk edge, where the logic's outputs leave through 20 ps bridge ramps into the drivers, the DAC switches and the comparator. The step is set by the gate and junction charges of the small switching devices. The result therefore needs charge accuracy near the truncation error's charge floor (reltol times chgtol times trtol): chgtol raised tenfold moved the zero code by 10, and the trtol of 7 that XSPICE devices would otherwise allow moved the sample by 1.8 LSB. The frame benches now set ``xtrtol=4`` with chgtol cut to 2.5e-15, which keeps the charge floor, and a 10 ns print step, since the print step only caps the time step. Every sampled output of the measure bench at tt stayed within 0.47 LSB. Trapezoidal integration was 20 % cheaper but stopped the measure bench at ss_cold with "timestep too small", so the benches stay on gear.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. Each finding below keeps its failing case, how bad it is, what the design does about it, and the bench or run that shows it. A second reading of the plan added the findings R2-1 to R2-3. Findings whose cover is not built yet are also on the pending list in ``signoff/pending``.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. Each finding below keeps its failing case, how bad it is, what the design does about it, and the bench or run that shows it. A second reading of the plan added the findings R2-1 to R2-3, and a reading of the first cut's netlists, benches and CI figures added R3-1 to R3-8. Findings whose cover is not built yet are also on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,48 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R2-3
      - medium
      - The vref droop budget holds only with the bench's 10 ohm source. A practical on-macro decoupling and a slow chip reference move the second decision by about 5 LSB.
-     - Not fixed yet. The maximum vref source impedance over frequency must be stated in Ports and used in every bench, or vref buffered on the macro.
-     - Pending: vref source impedance
+     - The Ports table allows a vref source of up to 300 ohm. The ``adc`` bench feeds vref through it and shows at most 0.018 mV of droop at the comparisons over the four corners (0.19 mV at 500 ohm and 2.2 mV at 1 kohm at ss_cold). Every frame bench uses the same 300 ohm.
+     - ``adc`` (``vref_droop`` row), frame benches
+   * - R3-1
+     - high
+     - The source-pair drivers were NOR2 cells with VSS on vswp and the sink-pair drivers NAND2 cells with VDD on vswn. Placed, their substrate and well taps short vswp to the substrate and vswn to the neighbours' wells, a shift of the switch gates by 0.14 to 0.47 V.
+     - Fixed. The custom cell ``pair_drivers`` in the integrator core has every NMOS body on vssa and the sink drivers' PMOS in an n-well of their own on vswn. The edge path reaches it through sg13g2 inverters.
+     - ``edges`` (drives the cell on bias-fed rails), every frame bench
+   * - R3-2
+     - medium
+     - In both characterisation frames clk_offd reached two mux inputs at once, so the characterisation edges took another mux arc than a measured Q (0.4 to 1.9 ps by corner).
+     - Fixed. Each source has its own XNOR and an AND2 with a static enable, so every mux on the active path sees exactly one switching input and the others are held low. The CLK path is a full copy of the Q path.
+     - ``edges``, ``measure``
+   * - R3-3
+     - high
+     - At ss, 1.08 V and 125 C with best-case MIM and worst-case rppd, a zero interval read 119, and 16 mismatch samples read 105 to 128.
+     - CRS_PLACEHOLDER
+     - ``make crossings`` (``zero_code`` and ``zero_code_mismatch`` at the crossing)
+   * - R3-4
+     - high
+     - The PMOS bypass of the vbp filter barely conducted at ss_cold, so vbp was still 7 mV above its diode in the offset frame, and the offset frame read low.
+     - Fixed. Each bypass is an NMOS on the reset level with a small PMOS and a dummy, the vbp diode runs at 30 uA, and the switch-rail capacitors are split between the supplies. vbp and vbn stay within 0.025 mV of their diodes from the offset frame on at every corner (bias block alone, scratch transient with the frame rig's power-up).
+     - ``measure`` (error row at the slow corners)
+   * - R3-5
+     - medium
+     - The edges bench held vswp and vswn at fixed levels, so its figures at ss_cold were taken on the wrong rails.
+     - Fixed. The rails come from the bias block, and the bench drives the real steering pairs.
+     - ``edges``
+   * - R3-6
+     - medium
+     - The loop bench judged a discrete copy of the integrator whose sizes had drifted, with the DAC as one capacitor behind a resistor.
+     - Fixed. The bench instantiates integ, ota, bias and both DAC arrays as built and breaks the loop at vgp and vgn. It showed the tracking switches' channel charge loading the OTA (5.1 MHz unity gain at tt against 9.0 MHz), so those switches now scale with the bit.
+     - ``loop``
+   * - R3-7
+     - medium
+     - Each DAC capacitor was a unit cap_cmim with m = 2^k, so each bit took one unit's mismatch draw.
+     - Fixed. Each bit is one instance with the area and perimeter of its units, so it keeps its nominal weight and draws mismatch for its whole area.
+     - ``zero`` (``zero_code_mismatch``)
+   * - R3-8
+     - low
+     - The measure and zero decks reused the bit measure names in every frame, so a failed measure could return the bits of the frame before.
+     - Fixed. Each frame's measures carry the frame in their names.
+     - ``measure``, ``zero``, ``parasitic``
 
 Changes after the review
 ------------------------

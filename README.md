@@ -9,19 +9,19 @@ A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_c
 ```
  clk ──┐                                            iref ─► bias ─► source, cascode and switch levels, vcm
  q1 ───┤  edge_path (sg13g2 stdcells)                                │
- q2 ───┼─ select, polarity, skew, capture flops ─ W ─► isrc_p / isrc_n ─► C_H+ / C_H-
+ q2 ───┼─ select, polarity, skew, capture flops ─ W ─► pair_drivers ─► isrc_p / isrc_n ─► C_H+ / C_H-
  clk_off, clk_offd ┘          ▲ arm                   (cascode, then a saturated steering pair with dummies)
                               │                                      │ sh
  cclk ─► sar_io (SystemVerilog under d_cosim) ── phases ──► integ + ota (C_F, C_pre, SC-CMFB) ─► sar_adc
                 ▲                                                                                  │
                 └─────────────────────────── comparator decision ◄─────────────────────────────────┘
                 └─► code[9:0], valid
- tac_core (the integrator core): isrc_p, isrc_n, integ, ota
+ tac_core (the integrator core): pair_drivers, isrc_p, isrc_n, integ, ota
 ```
 
 | Level | Source | Contents |
 |---|---|---|
-| leaf cells | `cells/*.sch` (xschem) | bias, isrc_p, isrc_n, integ, ota, comparator, dac_array |
+| leaf cells | `cells/*.sch` (xschem) | bias, pair_drivers, isrc_p, isrc_n, integ, ota, comparator, dac_array |
 | edge path | `spice/edge_path.spice` | kit stdcell instances |
 | levels | `spice/tac_core.spice`, `tac.spice`, `sar_adc.spice`, `kagtac.spice` | hand-written SPICE |
 | logic | `rtl/sar_logic.sv`, `spice/sar_io.spice` | frame sequencer and SAR register, run in ngspice through d_cosim and Icarus |

@@ -118,3 +118,18 @@ What sets the cost of a frame bench
 -----------------------------------
 
 A profiled zero run at tt took 9,550 accepted and 2,199 rejected timepoints for 3.2 us, with 88 % of the time in device evaluation. An idle cclk cycle costs about 128 points and a conversion cycle about 300, most of them in the first 0.5 ns after each cclk edge, where the logic's outputs leave through 20 ps bridge ramps into the drivers, the DAC switches and the comparator. The step is set by the gate and junction charges of the small switching devices. The result therefore needs charge accuracy near the truncation error's charge floor (reltol times chgtol times trtol): chgtol raised tenfold moved the zero code by 10, and the trtol of 7 that XSPICE devices would otherwise allow moved the sample by 1.8 LSB. The frame benches now set ``xtrtol=4`` with chgtol cut to 2.5e-15, which keeps the charge floor, and a 10 ns print step, since the print step only caps the time step. Every sampled output of the measure bench at tt stayed within 0.47 LSB. Trapezoidal integration was 20 % cheaper but stopped the measure bench at ss_cold with "timestep too small", so the benches stay on gear.
+
+Settling over the last cycle at ss_hot
+--------------------------------------
+
+The settled row reads the change of the integrator output over the cycle before the DAC samples. At ss_hot it stays over 0.5 LSB. The output settles in transfer with one slow exponential, 34 ns at tt, 36 ns at ss_cold and 48 ns at ss_hot (core scratch bench), about twice what the loop's unity-gain frequency would give with a single pole. Both gain-boost outputs move with the same slow constant, so a doublet of the boost loops is the likely cause; this is not confirmed yet. The change also follows the frame before, because the DAC bottom plates keep the previous code's levels until tracking starts at cycle 1.5 and then dump that charge onto the OTA outputs. These attempts were made, each judged by the measure bench at ss_hot on the schematic:
+
+1. Tracking switches scaled with the bit (see above): 4.2 LSB to 2.58 LSB.
+2. CMFB brought to the same state in every reset phase (see "First frame after reset read low"): 4.20 LSB with the old tracking switches, so no change. With both in, and the edge path of the same round, the ``make check`` run reads 2.54 LSB.
+
+The next steps are an OTA run with the boost loops broken to confirm the doublet, then faster boosters, and a fixed bottom-plate level before tracking.
+
+Noise with the comparator from its own run
+------------------------------------------
+
+The noise bench took the comparator at its 0.15 mV budget. It now runs .noise on the comparator in its integration phase, driven through one DAC array with its own attenuation, with the pair's drain nodes held through current sensors. The differential current noise is integrated over the integration window, 2.43 ns at tt from a transient of a free copy, and referred to the input through gm and the window. That gives 119 uV rms at the DAC input and 0.39 ps, against 0.50 ps from the budget, and a timing noise of 2.04 ps at tt (schematic, ``signoff sim signoff/kagtac.toml noise --corner tt``). With the bias change of the same round the ``make check`` run reads 2.06 ps, so the row stays open.

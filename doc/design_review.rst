@@ -16,7 +16,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - high
      - Characterisation edges took other arcs than the measured Q. With q1 falling, slope mode forced a rising edge through the rise arc of the mux and the inverting arc of the XOR, and the arcs differ by 24 to 81 ps between corners, which two points cannot remove.
      - The qrise XOR sits on every Q-path source, clk_offd carries the Q event's polarity, and both characterisation modes route clk_off to the CLK path and clk_offd to the Q path. One correction pair is kept per selq and qrise setting.
-     - ``measure`` (q1 falling). The run with q2 rising is not built yet and is listed as pending.
+     - ``measure`` (q1 falling), ``measure_q2`` from ``make q2`` (q2 rising, tt)
    * - DR-2
      - high
      - Top-plate sampling shrinks the DAC span by the top-plate parasitic, so the preset lands below code 0 and the tt step leaves 2.375 to 2.625 ps.
@@ -65,8 +65,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R2-1
      - high
      - The range budget treats iref and vref as exact. With iref 1 % high and vref 1 % low, 2.0 ns reads about 1028 and clips.
-     - Not fixed yet. The Ports table must carry the reference tolerances, code_2ns must run at their worst combination, and a static current trim must recover the room.
-     - Pending: ``range`` at the reference extremes
+     - The margin holds without a trim. With iref 1 % high and vref 1 % low at ff_cold, the corner of the highest slope, a 2.0 ns interval reads 960 (schematic), against 940 with both references exact.
+     - ``range`` (``range_references`` row at ff_cold)
    * - R2-2
      - high
      - The first valid code after reset was frame 1's conversion of an auto-zeroed OTA, a believable false reading near 512.
@@ -130,8 +130,8 @@ The first cut changed the plan in the places below, each driven by a simulated f
    * - Change
      - Reason
      - Covered by
-   * - Window skew from an rppd and cap_cmim delay, about 320 ps at tt, with C_pre set to 0.576 C_F so that the charge part of the pedestal is -78 LSB
-     - A window of three gate delays (about 90 ps) did not pass the window gate and pair drivers, so a zero interval gave no window. Passives also spread less over corners than gate delays.
+   * - Window skew from an rppd and cap_cmim delay, about 265 ps at tt with a copy of the skew's inverters in the CLK path, and C_pre at 0.539 C_F so that the charge part of the pedestal is -40 LSB
+     - A window of three gate delays (about 90 ps) did not pass the window gate and pair drivers, so a zero interval gave no window. Passives also spread less over corners than gate delays, and with the inverters copied only the rppd and its ramp are left to spread.
      - ``edges`` (``zero_window`` row), ``zero``
    * - Window flags ``wopen`` and ``wlive`` from the edge path to the logic
      - A frame with no window would otherwise read the pedestal, and the plan asks for code 0. ``wlive`` is read by the cclk edge that ends arm, so an open window reads 1023.
@@ -142,3 +142,12 @@ The first cut changed the plan in the places below, each driven by a simulated f
    * - Bypass of the gate-line filter resistors while rst_n is low
      - With a 1 us filter time constant the bias current was still settling in the measured frames after power-up.
      - ``measure`` from a supply ramp
+   * - Pair drivers in the integrator core as the custom cell ``pair_drivers``, and static gating of every source ahead of the muxes
+     - R3-1 and R3-2
+     - ``edges``, frame benches
+   * - CMFB control tied to the replica level through 25 kohm in every reset phase, in place of the leak device
+     - The CMFB kept its power-up state through reset and the hold frame, so the first frame after reset read low
+     - ``measure`` (offset frame), ``loop``
+   * - vref from a source of at most 300 ohm
+     - R2-3
+     - ``adc`` (``vref_droop`` row)

@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 320 ps (an rppd and cap_cmim delay), so even a zero interval reaches the steering switches as a clean pulse, and C_pre takes most of that back. A zero interval reads 30 to 107 codes over the corners. Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 45 to 90 codes over the corners. Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -51,38 +51,45 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet, and no model exists yet) and from one run of `make check` (`signoff run signoff/kagtac.toml`) on a clean clone. A dash marks a corner at which the row is not stated. Rows marked open are on the list in `signoff/pending`.
+All figures below come from the schematic, since no layout is extracted yet and no model exists yet. They come from one run of `make check` (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`), except the q2 row (`make q2`) and the reference row (`signoff sim signoff/kagtac.toml range --corner ff_cold`) of the same design. A dash marks a corner at which the row is not stated. Rows marked open are on the list in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| error after two-point correction | at most 20 ps | 8.1 | 21.8 | 37.2 | 10.0 | measure | open |
-| step | 2.375 to 2.625 ps | 2.528 | - | - | - | measure | met |
-| code at 2.0 ns | at most 1022 | 850 | 803 | 793 | 937 | measure | met |
+| error after two-point correction | at most 20 ps | 8.7 | 24.8 | 9.9 | 4.9 | measure | open |
+| step | 2.375 to 2.625 ps | 2.544 | - | - | - | measure | met |
+| code at 2.0 ns | at most 1022 | 845 | 781 | 772 | 940 | measure | met |
 | frames with no valid code | 0 | 0 | 0 | 0 | 0 | measure | met |
-| settling at the sample | at most 0.5 LSB | 0.67 | 4.2 | 0.73 | 0.11 | measure | open |
-| supply power at 1 MS/s | at most 1000 uW | 856 | - | - | - | measure | met |
-| shift for 100 fF on the switch nodes | at most 5 ps | 3.2 | - | - | - | parasitic | met |
-| differential phase margin | at least 60 deg | 107.1 | 104.0 | 112.2 | 109.6 | loop | met |
-| common-mode phase margin | at least 60 deg | 99.9 | 97.2 | 103.6 | 100.2 | loop | met |
-| code at zero interval | 16 to 120 | 59 | 107 | 98 | 30 | zero | met |
-| code at zero interval, 16 mismatch samples | 16 to 120 | 51 to 65 | - | - | - | zero | met |
+| settling at the sample | at most 0.5 LSB | 0.17 | 2.54 | 0.33 | 0.04 | measure | open |
+| supply power at 1 MS/s | at most 1000 uW | 893 | - | - | - | measure | met |
+| shift for 100 fF on the switch nodes | at most 5 ps | 2.5 | - | - | - | parasitic | met |
+| differential phase margin | at least 60 deg | 103.2 | 110.7 | 117.7 | 97.8 | loop | met |
+| common-mode phase margin | at least 60 deg | 100.4 | 104.8 | 104.1 | 91.8 | loop | met |
+| code at zero interval | 16 to 120 | 60 | 82 | 90 | 45 | zero | met |
+| code at zero interval, 16 mismatch samples | 16 to 120 | 48 to 66 | - | - | - | zero | met |
 | timing noise at 2 ns, estimate | at most 2 ps rms | 2.06 | - | - | - | noise | open |
+| core settling, core alone | at most 0.5 LSB | 0.14 | 2.97 | 0.36 | 0.03 | core | open (no layout) |
 | model, logic bench, reset test, flow | | not built | | | | | open |
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| window error, CLK high for 0.4 ns | -5 to 5 ps | -0.9 | -1.7 | -9.5 (open) | -0.5 | edges |
-| window error, 400 MHz CLK through arm | -5 to 5 ps | -3.0 | -2.9 | -8.8 (open) | 0.1 | edges |
-| window still open when arm falls, late clk | at least 0 ps | 564 | 893 | 894 | 371 | edges |
-| window still open when arm falls, no Q | at least 0 ps | 579 | 927 | 928 | 383 | edges |
-| window at zero interval | 150 to 450 ps | 317 | 418 | 386 | 233 | edges |
+| window error, CLK high for 0.4 ns | -5 to 5 ps | -2.6 | -0.3 | -1.6 | -1.0 | edges |
+| window error, 400 MHz CLK through arm | -5 to 5 ps | -2.9 | -2.4 | -1.3 | -2.9 | edges |
+| window still open when arm falls, late clk | at least 0 ps | 561 | 895 | 899 | 367 | edges |
+| window still open when arm falls, no Q | at least 0 ps | 576 | 929 | 934 | 378 | edges |
+| window at zero interval | 150 to 450 ps | 266 | 362 | 415 | 185 | edges |
 | control edges off their place | 0 | 0 | 0 | 0 | 0 | sequence |
+| vref droop at the comparisons, 300 ohm source | at most 0.2 mV | 0.013 | 0.018 | 0.013 | 0.010 | adc |
 | switch-node step, source and sink | at most 1 mV | 0.49, 0.67 | - | - | - | source |
-| error with q2 rising | at most 20 ps | 8.1 | - | - | - | measure_q2 |
+| code with clk and no Q event | 1023 | 1023 | - | - | - | parasitic |
+| code with a Q event and no clk | 0 | 0 | - | - | - | parasitic |
+| code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 960 | range |
+| error with q2 rising | at most 20 ps | 8.7 | - | - | - | measure_q2 (`make q2`) |
 
-The measure bench at tt reads 103.6, 508.1, 1003.5, 1400.3 and 1799.7 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction.
+The measure bench at tt reads 106.8, 508.7, 1002.2, 1401.6 and 1798.4 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction.
+
+The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results are in the design notes.
 
 ## Use
 
@@ -90,13 +97,15 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
-It takes about 14 minutes of one CPU at tt and 16 at ss_cold (two runs side by side on a shared 8-core machine), against a plan of 15.
+In the `make check` run above it took 18 to 20 minutes at each corner, with every core of an 8-core machine busy, against a plan of 15.
 
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 
     make check
 
-On 8 cores the whole run took 40 minutes of wall time and 214 CPU minutes, and ended SIGNOFF OPEN.
+On 8 cores the simulations of that run took 22 minutes of wall time, and the runs added up to 176 minutes (each run's own wall time, with the machine fully loaded), against a budget of 150 CPU minutes. It ended SIGNOFF OPEN for both configurations.
+
+Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 
 `signoff` is a tool the project needs. It is installed on the chip machines of this project, not fetched by the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list in `signoff/pending`.
 

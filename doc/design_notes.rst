@@ -133,3 +133,63 @@ Noise with the comparator from its own run
 ------------------------------------------
 
 The noise bench took the comparator at its 0.15 mV budget. It now runs .noise on the comparator in its integration phase, driven through one DAC array with its own attenuation, with the pair's drain nodes held through current sensors. The differential current noise is integrated over the integration window, 2.43 ns at tt from a transient of a free copy, and referred to the input through gm and the window. That gives 119 uV rms at the DAC input and 0.39 ps, against 0.50 ps from the budget, and a timing noise of 2.04 ps at tt (schematic, ``signoff sim signoff/kagtac.toml noise --corner tt``). With the bias change of the same round the ``make check`` run reads 2.06 ps, so the row stays open.
+
+Crossings
+---------
+
+``make crossings`` runs the zero, loop, adc, edges and source benches at four crossings that the locked corners leave out, with the zero code's 16 mismatch samples at the passives crossing of the highest code. It was run once on this design (schematic). Its verdict was SIGNOFF FAIL, with the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.08 V, 125 C, best-case passives
+     - ss, 1.08 V, 125 C, best-case MIM and rppd
+     - ss, 1.08 V, 125 C, best-case MIM, worst-case rppd
+     - ff, 1.32 V, -40 C, worst-case passives
+   * - zero code (16 to 120)
+     - 35
+     - 0 (fails)
+     - 63
+     - 66
+   * - zero code, 16 mismatch samples
+     - -
+     - -
+     - 18 to 95, two samples stopped with "timestep too small"
+     - -
+   * - differential / common-mode phase margin (deg)
+     - 101.1 / 95.0
+     - 108.1 / 101.0
+     - 108.8 / 102.8
+     - 99.2 / 98.0
+   * - vref droop (mV, at most 0.2)
+     - 0.050
+     - 0.014
+     - 0.014
+     - 0.014
+   * - comparator decision (ns, at most 15)
+     - 4.8
+     - 7.7
+     - 7.7
+     - 3.1
+   * - window error, short CLK high / second CLK edge (ps, within 5)
+     - -1.1 / -3.6
+     - -1.1 / -3.8
+     - 0.6 / -4.0
+     - -0.1 / -2.8
+   * - window at zero interval (150 to 450 ps)
+     - met
+     - no full window (fails)
+     - met
+     - met
+   * - switch-node step, source / sink (mV, at most 1)
+     - 4.4 / 2.6
+     - 12.9 / 5.9
+     - 24.2 / 9.1
+     - 4.5 / 6.4
+
+Before the edge-path changes of this round, the passives crossing with worst-case rppd read 119 with samples from 105 to 128, so the shorter skew fixed the high end. At ss, 125 C with best-case MIM and rppd the zero interval now opens no window at the steering switches, and the zero bench reads the C_pre level alone (-33 LSB sampled, code 0). The same short, slow window at the low switch rail (vswp is 0.25 V there) is the likely cause of the wide mismatch spread at the neighbouring crossing. These crossings are listed as open.
+
+The switch-node step fails at every crossing and at ss_hot (24 mV, ``source`` bench), where it is not a row. At ss_hot the source's dump diode sits at 0.67 V against 0.54 V on C_H, so the dump switch runs at 80 mV drain-source voltage and leaves saturation, and the sink's dump diode sits at 0.47 V. Wider dump diodes trade the step at ss_hot for one at tt: with 16 um by 2 um and 80 um by 1 um the steps read 1.1 and 1.8 mV at ss_hot but 4.3 and 5.8 mV at tt, over the tt row, so that change was not kept. A dump held at the C_H level by a replica of the virtual ground would meet both. Each switch-over moves the switch node's charge with the step, so this is also the likely cause of the short-interval error at ss_hot, where the zero interval reads 7.4 codes below the line through the measured frames.
+
+A scratch run of the whole converter with zero-interval frames in normal, normal, offset and normal mode after the hold frame sampled -337.2, -337.1, -337.2 and -337.1 mV at ss_hot and -354.9, -354.9, -354.8 and -354.9 mV at tt (schematic), so neither the first frame after reset nor the offset path reads apart from the others at zero interval any more.

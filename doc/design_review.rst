@@ -90,7 +90,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R3-3
      - high
      - At ss, 1.08 V and 125 C with best-case MIM and worst-case rppd, a zero interval read 119, and 16 mismatch samples read 105 to 128.
-     - CRS_PLACEHOLDER
+     - Partly fixed. The CLK path carries a copy of the skew's inverters, so only the rppd and cap_cmim delay is left to spread, and C_pre is 0.539 C_F. The crossing now reads 63, but its 16 mismatch samples spread from 18 to 95, and at the crossing with best-case MIM and rppd a zero interval opens no window. Still open and listed.
      - ``make crossings`` (``zero_code`` and ``zero_code_mismatch`` at the crossing)
    * - R3-4
      - high

@@ -36,12 +36,10 @@ vssa vssa_src 0 0
 rssa vssa_src vssa 0.1
 vssd vssd_src 0 0
 rssd vssd_src vssd 0.1
-* irefv and vrefv move the references within their tolerances
-.param irefv=10u vrefv=0.4
-iref 0 iref pwl(0 0 300n {irefv})
+iref 0 iref pwl(0 0 300n 10u)
 riref iref 0 100meg
 * vref through the largest source impedance that the Ports table allows
-vref vref_src 0 pwl(0 0 300n {vrefv})
+vref vref_src 0 pwl(0 0 300n 0.4)
 rref vref_src vref 300
 
 * Clocks and reset

@@ -1,11 +1,11 @@
-* kagtac zero: power-up, a discarded hold frame and one frame at the interval given (zero unless set)
+* kagtac zero: power-up, a discarded hold frame and one frame at zero interval
 .include frame_rig.spice
 
-* clk leaves the bench 20 ns into frame 2 and q1 falls the interval later
-.param ta=20n t2={t0+tf+ta} interval=0
+* clk and q1 (falling) leave the bench at the same instant, 20 ns into frame 2
+.param ta=20n t2={t0+tf+ta}
 vclk clk_src 0 pwl(0 0 {t2} 0 {t2+tr} {vdd} {t2+10n} {vdd} {t2+10n+tr} 0)
 rclk clk_src clk 50
-vq1 q1_src 0 pwl(0 0 300n {vdd} {t2+interval} {vdd} {t2+interval+tr} 0 {t2+200n} 0 {t2+200n+tr} {vdd})
+vq1 q1_src 0 pwl(0 0 300n {vdd} {t2} {vdd} {t2+tr} 0 {t2+200n} 0 {t2+200n+tr} {vdd})
 rq1 q1_src q1 50
 .include idle_pins.spice
 

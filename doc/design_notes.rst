@@ -193,3 +193,8 @@ Before the edge-path changes of this round, the passives crossing with worst-cas
 The switch-node step fails at every crossing and at ss_hot (24 mV, ``source`` bench), where it is not a row. At ss_hot the source's dump diode sits at 0.67 V against 0.54 V on C_H, so the dump switch runs at 80 mV drain-source voltage and leaves saturation, and the sink's dump diode sits at 0.47 V. Wider dump diodes trade the step at ss_hot for one at tt: with 16 um by 2 um and 80 um by 1 um the steps read 1.1 and 1.8 mV at ss_hot but 4.3 and 5.8 mV at tt, over the tt row, so that change was not kept. A dump held at the C_H level by a replica of the virtual ground would meet both. Each switch-over moves the switch node's charge with the step, so this is also the likely cause of the short-interval error at ss_hot, where the zero interval reads 7.4 codes below the line through the measured frames.
 
 A scratch run of the whole converter with zero-interval frames in normal, normal, offset and normal mode after the hold frame sampled -337.2, -337.1, -337.2 and -337.1 mV at ss_hot and -354.9, -354.9, -354.8 and -354.9 mV at tt (schematic), so neither the first frame after reset nor the offset path reads apart from the others at zero interval any more.
+
+Frame benches close to a timestep stop
+--------------------------------------
+
+Writing iref and vref in the frame rig as parameters of the same value (10 uA and 0.40 V), to let a bench move them, stopped the measure bench at tt with "timestep too small" at 6.17 us and one zero mismatch sample at 3.11 us, in a ``.ci/run`` on a clean clone. The same netlists with the literal values ran through every corner and all 16 samples. The analog work saw the same stop in the measure bench at ss_cold, and trapezoidal integration saw it too. So the frame benches run close to ngspice's limits, and a change that should not matter can stop them. The reference row now runs on its own deck, which alters the two sources inside the run, and the frame rig keeps the netlists of the passing run. The cause of the stop is not traced yet.

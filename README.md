@@ -51,7 +51,7 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-All figures below come from the schematic, since no layout is extracted yet and no model exists yet. They come from one run of `make check` (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`), except the q2 row (`make q2`) and the reference row (`signoff sim signoff/kagtac.toml range --corner ff_cold`) of the same design. A dash marks a corner at which the row is not stated. Rows marked open are on the list in `signoff/pending`.
+All figures below come from the schematic, since no layout is extracted yet and no model exists yet. They come from `make check` (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`), except the q2 row (`make q2`) of the same design. A dash marks a corner at which the row is not stated. Rows marked open are on the list in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-On 8 cores the simulations of that run took 22 minutes of wall time, and the runs added up to 176 minutes (each run's own wall time, with the machine fully loaded), against a budget of 150 CPU minutes. It ended SIGNOFF OPEN for both configurations.
+In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 22 minutes of wall time and 156 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run unchanged.
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

@@ -103,7 +103,7 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 22 minutes of wall time and 156 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run unchanged.
+In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 22 minutes of wall time and 151 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run unchanged.
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

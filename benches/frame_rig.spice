@@ -49,8 +49,8 @@ rref vref_src vref 300
 vcclk cclk_src cclk_late pulse(0 {vdd} 10n {tr} {tr} {tck/2-tr} {tck} 6)
 vcclk_late cclk_late 0 pulse(0 {vdd} {10n+15*tck} {tr} {tr} {tck/2-tr} {tck})
 rcclk cclk_src cclk 50
-* rst_n stays low for 0.7 us after the supplies are up, the time the 10 pF gate-line
-* filter capacitor on vbp needs to come down from vdda through its bypass
+* rst_n stays low for 0.7 us after the supplies are up, the minimum of the Ports table,
+* so the gate-line filters settle through their bypasses during reset
 vrst rst_src 0 pwl(0 0 1.02u 0 {1.02u+tr} {vdd})
 rrst rst_src rst_n 50
 

@@ -19,13 +19,31 @@ C {ipin.sym} -200 -180 0 0 {name=p12 lab=rs}
 C {ipin.sym} -200 -160 0 0 {name=p13 lab=rsb}
 C {ipin.sym} -200 -140 0 0 {name=p14 lab=pre}
 C {ipin.sym} -200 -120 0 0 {name=p15 lab=preb}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CHP model=cap_cmim w=46.9u l=46.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CHP1 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l16 lab=chp}
 C {lab_pin.sym} 200 30 0 0 {name=l17 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CHP2 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=l200 lab=chp}
+C {lab_pin.sym} 200 830 0 0 {name=l201 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 800 0 0 {name=CHP3 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l202 lab=chp}
+C {lab_pin.sym} 280 830 0 0 {name=l203 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=CHP4 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 770 0 0 {name=l204 lab=chp}
+C {lab_pin.sym} 360 830 0 0 {name=l205 lab=vssa}
 T {C_H 3.3 pF: 77 mV top-plate swing for 2.3 ns at -10% MIM} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CHN model=cap_cmim w=46.9u l=46.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CHN1 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l18 lab=chn}
 C {lab_pin.sym} 400 30 0 0 {name=l19 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 200 950 0 0 {name=CHN2 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 920 0 0 {name=l206 lab=chn}
+C {lab_pin.sym} 200 980 0 0 {name=l207 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 950 0 0 {name=CHN3 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 920 0 0 {name=l208 lab=chn}
+C {lab_pin.sym} 280 980 0 0 {name=l209 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 360 950 0 0 {name=CHN4 model=cap_cmim w=23.45u l=23.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 920 0 0 {name=l210 lab=chn}
+C {lab_pin.sym} 360 980 0 0 {name=l211 lab=vssa}
 T {C_H 3.3 pF, matched to CHP} 360 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MHPN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -59,13 +77,85 @@ C {lab_pin.sym} 1220 30 0 1 {name=l33 lab=chn}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=shb}
 C {lab_pin.sym} 1220 0 0 1 {name=l35 lab=vdda}
 T {PMOS half, N side} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CFP model=cap_cmim w=20.52u l=20.52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CFP1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l36 lab=vgp}
 C {lab_pin.sym} 1400 30 0 0 {name=l37 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CFP2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1070 0 0 {name=l212 lab=vgp}
+C {lab_pin.sym} 200 1130 0 0 {name=l213 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 280 1100 0 0 {name=CFP3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 0 {name=l214 lab=vgp}
+C {lab_pin.sym} 280 1130 0 0 {name=l215 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 360 1100 0 0 {name=CFP4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1070 0 0 {name=l216 lab=vgp}
+C {lab_pin.sym} 360 1130 0 0 {name=l217 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 440 1100 0 0 {name=CFP5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 1070 0 0 {name=l218 lab=vgp}
+C {lab_pin.sym} 440 1130 0 0 {name=l219 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CFP6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1070 0 0 {name=l220 lab=vgp}
+C {lab_pin.sym} 520 1130 0 0 {name=l221 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CFP7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1070 0 0 {name=l222 lab=vgp}
+C {lab_pin.sym} 600 1130 0 0 {name=l223 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 680 1100 0 0 {name=CFP8 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 1070 0 0 {name=l224 lab=vgp}
+C {lab_pin.sym} 680 1130 0 0 {name=l225 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 760 1100 0 0 {name=CFP9 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 1070 0 0 {name=l226 lab=vgp}
+C {lab_pin.sym} 760 1130 0 0 {name=l227 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 840 1100 0 0 {name=CFP10 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1070 0 0 {name=l228 lab=vgp}
+C {lab_pin.sym} 840 1130 0 0 {name=l229 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 920 1100 0 0 {name=CFP11 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 0 {name=l230 lab=vgp}
+C {lab_pin.sym} 920 1130 0 0 {name=l231 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1000 1100 0 0 {name=CFP12 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 0 {name=l232 lab=vgp}
+C {lab_pin.sym} 1000 1130 0 0 {name=l233 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1080 1100 0 0 {name=CFP13 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1070 0 0 {name=l234 lab=vgp}
+C {lab_pin.sym} 1080 1130 0 0 {name=l235 lab=outp}
 T {C_F 0.635 pF sets the 2.5 ps step at tt with every gain term; bottom plate on the output} 1360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CFN model=cap_cmim w=20.52u l=20.52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CFN1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l38 lab=vgn}
 C {lab_pin.sym} 1600 30 0 0 {name=l39 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 200 1250 0 0 {name=CFN2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1220 0 0 {name=l236 lab=vgn}
+C {lab_pin.sym} 200 1280 0 0 {name=l237 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 280 1250 0 0 {name=CFN3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 1220 0 0 {name=l238 lab=vgn}
+C {lab_pin.sym} 280 1280 0 0 {name=l239 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 360 1250 0 0 {name=CFN4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1220 0 0 {name=l240 lab=vgn}
+C {lab_pin.sym} 360 1280 0 0 {name=l241 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 440 1250 0 0 {name=CFN5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 1220 0 0 {name=l242 lab=vgn}
+C {lab_pin.sym} 440 1280 0 0 {name=l243 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 520 1250 0 0 {name=CFN6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1220 0 0 {name=l244 lab=vgn}
+C {lab_pin.sym} 520 1280 0 0 {name=l245 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=CFN7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1220 0 0 {name=l246 lab=vgn}
+C {lab_pin.sym} 600 1280 0 0 {name=l247 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 680 1250 0 0 {name=CFN8 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 1220 0 0 {name=l248 lab=vgn}
+C {lab_pin.sym} 680 1280 0 0 {name=l249 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 760 1250 0 0 {name=CFN9 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 1220 0 0 {name=l250 lab=vgn}
+C {lab_pin.sym} 760 1280 0 0 {name=l251 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 840 1250 0 0 {name=CFN10 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1220 0 0 {name=l252 lab=vgn}
+C {lab_pin.sym} 840 1280 0 0 {name=l253 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 920 1250 0 0 {name=CFN11 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 0 {name=l254 lab=vgn}
+C {lab_pin.sym} 920 1280 0 0 {name=l255 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1000 1250 0 0 {name=CFN12 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1220 0 0 {name=l256 lab=vgn}
+C {lab_pin.sym} 1000 1280 0 0 {name=l257 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1080 1250 0 0 {name=CFN13 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1220 0 0 {name=l258 lab=vgn}
+C {lab_pin.sym} 1080 1280 0 0 {name=l259 lab=outn}
 T {C_F, N side} 1560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MRPN l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -99,13 +189,49 @@ C {lab_pin.sym} 420 280 0 1 {name=l53 lab=vgn}
 C {lab_pin.sym} 380 250 0 0 {name=l54 lab=rsb}
 C {lab_pin.sym} 420 250 0 1 {name=l55 lab=vdda}
 T {PMOS half, N side} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP model=cap_cmim w=15.05u l=15.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=CPP1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l56 lab=vgp}
 C {lab_pin.sym} 600 280 0 0 {name=l57 lab=platep}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CPP2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1370 0 0 {name=l260 lab=vgp}
+C {lab_pin.sym} 200 1430 0 0 {name=l261 lab=platep}
+C {sg13g2_pr/cap_cmim.sym} 280 1400 0 0 {name=CPP3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 1370 0 0 {name=l262 lab=vgp}
+C {lab_pin.sym} 280 1430 0 0 {name=l263 lab=platep}
+C {sg13g2_pr/cap_cmim.sym} 360 1400 0 0 {name=CPP4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1370 0 0 {name=l264 lab=vgp}
+C {lab_pin.sym} 360 1430 0 0 {name=l265 lab=platep}
+C {sg13g2_pr/cap_cmim.sym} 440 1400 0 0 {name=CPP5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 1370 0 0 {name=l266 lab=vgp}
+C {lab_pin.sym} 440 1430 0 0 {name=l267 lab=platep}
+C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CPP6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1370 0 0 {name=l268 lab=vgp}
+C {lab_pin.sym} 520 1430 0 0 {name=l269 lab=platep}
+C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CPP7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=l270 lab=vgp}
+C {lab_pin.sym} 600 1430 0 0 {name=l271 lab=platep}
 T {C_pre 0.342 pF = 0.539 C_F: steps the output to 40 LSB below code 0, and the window skew (265 ps at tt) lifts a zero interval clear of it} 560 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN model=cap_cmim w=15.05u l=15.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=CPN1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=l58 lab=vgn}
 C {lab_pin.sym} 800 280 0 0 {name=l59 lab=platen}
+C {sg13g2_pr/cap_cmim.sym} 200 1550 0 0 {name=CPN2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1520 0 0 {name=l272 lab=vgn}
+C {lab_pin.sym} 200 1580 0 0 {name=l273 lab=platen}
+C {sg13g2_pr/cap_cmim.sym} 280 1550 0 0 {name=CPN3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 1520 0 0 {name=l274 lab=vgn}
+C {lab_pin.sym} 280 1580 0 0 {name=l275 lab=platen}
+C {sg13g2_pr/cap_cmim.sym} 360 1550 0 0 {name=CPN4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1520 0 0 {name=l276 lab=vgn}
+C {lab_pin.sym} 360 1580 0 0 {name=l277 lab=platen}
+C {sg13g2_pr/cap_cmim.sym} 440 1550 0 0 {name=CPN5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 1520 0 0 {name=l278 lab=vgn}
+C {lab_pin.sym} 440 1580 0 0 {name=l279 lab=platen}
+C {sg13g2_pr/cap_cmim.sym} 520 1550 0 0 {name=CPN6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1520 0 0 {name=l280 lab=vgn}
+C {lab_pin.sym} 520 1580 0 0 {name=l281 lab=platen}
+C {sg13g2_pr/cap_cmim.sym} 600 1550 0 0 {name=CPN7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1520 0 0 {name=l282 lab=vgn}
+C {lab_pin.sym} 600 1580 0 0 {name=l283 lab=platen}
 T {C_pre, N side} 760 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MPP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

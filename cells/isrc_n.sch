@@ -4,72 +4,124 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=vbn}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=vcn}
-C {ipin.sym} -200 -320 0 0 {name=p5 lab=snh}
-C {ipin.sym} -200 -300 0 0 {name=p6 lab=snd}
-C {iopin.sym} -200 -280 0 0 {name=p7 lab=chn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 l=2u w=32u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {iopin.sym} 980 -300 0 0 {name=p1 lab=vdda}
+C {iopin.sym} 20 300 0 1 {name=p2 lab=vssa}
+C {ipin.sym} 300 220 0 0 {name=p3 lab=vbn}
+C {ipin.sym} 300 120 0 0 {name=p4 lab=vcn}
+C {ipin.sym} 150 -20 0 0 {name=p5 lab=snh}
+C {ipin.sym} 650 -20 0 1 {name=p6 lab=snd}
+C {iopin.sym} 60 -120 0 1 {name=p7 lab=chn}
+
+T {Cascoded sink with steering switches} 20 -400 0 0 0.4 0.4 {}
+N 20 300 400 300 {}
+N 400 300 980 300 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=MN1 l=2u w=32u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.04p ad=6.08p ps=42.8u pd=35.8u}
-C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=s1}
-C {lab_pin.sym} 220 30 0 1 {name=l9 lab=vssa}
-C {lab_pin.sym} 180 0 0 0 {name=l10 lab=vbn}
-C {lab_pin.sym} 220 0 0 1 {name=l11 lab=vssa}
-T {sink: Vov near 0.2 V at 100 uA, 64 um2 gate for 1/f and matching} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MC l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {sink, Vov near 0.2 V at 100 uA,
+64 um2 gate for 1/f and matching} 530 205 0 0 0.2 0.2 {}
+N 400 250 400 300 {}
+N 400 220 420 220 {}
+N 420 220 420 250 {}
+N 420 250 400 250 {}
+N 360 220 300 220 {}
+N 400 190 400 170 {}
+N 400 170 400 150 {}
+C {lab_wire.sym} 400 170 0 0 {name=l1 lab=s1}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 120 0 0 {name=MC l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
-C {lab_pin.sym} 420 -30 0 1 {name=l12 lab=xn}
-C {lab_pin.sym} 420 30 0 1 {name=l13 lab=s1}
-C {lab_pin.sym} 380 0 0 0 {name=l14 lab=vcn}
-C {lab_pin.sym} 420 0 0 1 {name=l15 lab=vssa}
-T {cascode: keeps s1 still, so the sink sees no switching} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNH l=0.2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cascode, keeps s1 still so the
+sink sees no switching} 530 105 0 0 0.2 0.2 {}
+N 400 120 470 120 {}
+C {lab_pin.sym} 470 120 0 1 {name=l2 lab=vssa}
+N 360 120 300 120 {}
+N 400 90 400 65 {}
+N 400 65 400 40 {}
+C {lab_wire.sym} 400 65 0 0 {name=l3 lab=xn}
+N 250 40 400 40 {}
+N 400 40 550 40 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 230 -20 0 0 {name=MNH l=0.2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.76p ad=5.76p ps=33.44u pd=33.44u}
-C {lab_pin.sym} 620 -30 0 1 {name=l16 lab=chn}
-C {lab_pin.sym} 620 30 0 1 {name=l17 lab=xn}
-C {lab_pin.sym} 580 0 0 0 {name=l18 lab=snh}
-C {lab_pin.sym} 620 0 0 1 {name=l19 lab=vssa}
-T {steering switch to C_H, saturated: xn = vswn - Vgs whichever side conducts} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MND l=0.2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {steering switch to C_H, saturated,
+xn = vswn - Vgs whichever side conducts} 190 5 0 1 0.2 0.2 {}
+N 250 40 250 10 {}
+N 210 -20 150 -20 {}
+N 250 -20 320 -20 {}
+C {lab_pin.sym} 320 -20 0 1 {name=l4 lab=vssa}
+N 250 -50 250 -120 {}
+N 60 -120 250 -120 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 570 -20 0 1 {name=MND l=0.2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.76p ad=5.76p ps=33.44u pd=33.44u}
-C {lab_pin.sym} 820 -30 0 1 {name=l20 lab=dump}
-C {lab_pin.sym} 820 30 0 1 {name=l21 lab=xn}
-C {lab_pin.sym} 780 0 0 0 {name=l22 lab=snd}
-C {lab_pin.sym} 820 0 0 1 {name=l23 lab=vssa}
-T {steering switch to the dump, equal to MNH} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNHX l=0.2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {steering switch to the dump,
+equal to MNH} 620 5 0 0 0.2 0.2 {}
+N 550 40 550 10 {}
+N 590 -20 650 -20 {}
+N 550 -20 480 -20 {}
+C {lab_pin.sym} 480 -20 0 0 {name=l5 lab=vssa}
+N 550 -50 550 -120 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 230 -180 0 0 {name=MNHX l=0.2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.88p ad=2.88p ps=17.44u pd=17.44u}
-C {lab_pin.sym} 1020 -30 0 1 {name=l24 lab=chn}
-C {lab_pin.sym} 1020 30 0 1 {name=l25 lab=chn}
-C {lab_pin.sym} 980 0 0 0 {name=l26 lab=snd}
-C {lab_pin.sym} 1020 0 0 1 {name=l27 lab=vssa}
-T {half-size dummy on C_H, opposite phase, takes back the gate charge} 960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNDX l=0.2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {half-size dummy on C_H in opposite
+phase, takes back the gate charge} 150 -225 0 1 0.2 0.2 {}
+N 250 -120 250 -150 {}
+N 250 -210 250 -230 {}
+N 250 -230 360 -230 {}
+N 360 -230 360 -120 {}
+N 360 -120 250 -120 {}
+N 250 -180 300 -180 {}
+C {lab_pin.sym} 300 -180 0 1 {name=l6 lab=vssa}
+N 210 -180 170 -180 {}
+C {lab_pin.sym} 170 -180 0 0 {name=l7 lab=snd}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 570 -180 0 1 {name=MNDX l=0.2u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.88p ad=2.88p ps=17.44u pd=17.44u}
-C {lab_pin.sym} 1220 -30 0 1 {name=l28 lab=dump}
-C {lab_pin.sym} 1220 30 0 1 {name=l29 lab=dump}
-C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=snh}
-C {lab_pin.sym} 1220 0 0 1 {name=l31 lab=vssa}
-T {half-size dummy on the dump, opposite phase} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MDD l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {half-size dummy on the
+dump, opposite phase} 680 -225 0 0 0.2 0.2 {}
+N 550 -120 550 -150 {}
+N 550 -210 550 -230 {}
+N 550 -230 440 -230 {}
+N 440 -230 440 -120 {}
+N 440 -120 550 -120 {}
+N 550 -180 500 -180 {}
+C {lab_pin.sym} 500 -180 0 0 {name=l8 lab=vssa}
+N 590 -180 630 -180 {}
+C {lab_pin.sym} 630 -180 0 1 {name=l9 lab=snh}
+
+N 550 -120 700 -120 {}
+N 700 -120 900 -120 {}
+C {lab_wire.sym} 700 -120 0 0 {name=l10 lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -220 0 0 {name=MDD l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-C {lab_pin.sym} 1420 -30 0 1 {name=l32 lab=vdda}
-C {lab_pin.sym} 1420 30 0 1 {name=l33 lab=dump}
-C {lab_pin.sym} 1380 0 0 0 {name=l34 lab=dump}
-C {lab_pin.sym} 1420 0 0 1 {name=l35 lab=vdda}
-T {dump diode near vcm, so both switch drains sit alike} 1360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l36 lab=xn}
-C {lab_pin.sym} 1600 30 0 0 {name=l37 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l38 lab=chn}
-C {lab_pin.sym} 1800 30 0 0 {name=l39 lab=vssa}
+T {dump diode near vcm, so both
+switch drains sit alike} 1010 -235 0 0 0.2 0.2 {}
+N 900 -120 900 -160 {}
+N 900 -160 900 -190 {}
+N 860 -220 840 -220 {}
+N 840 -220 840 -160 {}
+N 840 -160 900 -160 {}
+N 900 -220 920 -220 {}
+N 920 -220 920 -250 {}
+N 920 -250 900 -250 {}
+N 900 -250 900 -300 {}
+N 820 -300 900 -300 {}
+N 900 -300 980 -300 {}
+
+T {Estimated wire loads} 1260 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l11 lab=xn}
+C {sg13g2_pr/cap_cpara.sym} 1420 0 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l12 lab=chn}
+N 1300 30 1420 30 {}
+N 1420 30 1480 30 {}
+C {lab_pin.sym} 1480 30 0 1 {name=l13 lab=vssa}

@@ -8,6 +8,7 @@ edges: edge path window, skew and edge cases
 .include ../build/xschem/pair_drivers.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
+.include ../build/xschem/dump_reg.spice
 .include ../spice/edge_path.spice
 
 .param vdd=1.2
@@ -106,8 +107,9 @@ xlwlive wlive vssd cap_cmim w=2.6u l=2.6u
 * C_H stands in for the integrator, reset to vcm through 1 kohm so that the
 * long windows of slots 5 and 6 do not pull the pairs out of saturation.
 xdrivers wph wpd wnh wnd vdda vssa vswp vswn sph spd snh snd pair_drivers
-xsource vdda vssa vbp vcp sph spd chp isrc_p
-xsink vdda vssa vbn vcn snh snd chn isrc_n
+xsource vdda vssa vbp vcp sph spd chp dump isrc_p
+xsink vdda vssa vbn vcn snh snd chn dump isrc_n
+xdump vdda vssa iota vbn vcm dump dump dump_reg
 xchp chp vssa cap_cmim w=46.9u l=46.9u m=1
 xchn chn vssa cap_cmim w=46.9u l=46.9u m=1
 xrchp chp vcm vssa rppd w=0.5u l=1.9u m=1 b=0

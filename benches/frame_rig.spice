@@ -3,6 +3,7 @@
 .include ../build/xschem/pair_drivers.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
+.include ../build/xschem/dump_reg.spice
 .include ../build/xschem/integ.spice
 .include ../build/xschem/ota.spice
 .include ../build/xschem/comparator.spice

@@ -2,6 +2,7 @@
 .include ../build/xschem/bias.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
+.include ../build/xschem/dump_reg.spice
 .include ../build/xschem/integ.spice
 .include ../build/xschem/ota.spice
 .include ../build/xschem/comparator.spice
@@ -16,8 +17,9 @@ vdda vdda 0 {vdd}
 iref 0 iref dc 10u ac 1
 riref iref 0 100meg
 xbias vdda 0 iref vdda vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
-xsource vdda 0 vbp vcp vswp vdda chp isrc_p
-xsink vdda 0 vbn vcn vswn 0 chn isrc_n
+xsource vdda 0 vbp vcp vswp vdda chp dump isrc_p
+xsink vdda 0 vbn vcn vswn 0 chn dump isrc_n
+xdump vdda 0 iota vbn vcm dump dump dump_reg
 
 * C_H top plates held at vcm through current sensors
 vhold hold 0 {vdd/2}

@@ -2,6 +2,7 @@
 .include ../build/xschem/bias.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
+.include ../build/xschem/dump_reg.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -19,8 +20,11 @@ esph sph 0 vol='on * v(vswp) + (1 - on) * v(vdda)'
 espd spd 0 vol='(1 - on) * v(vswp) + on * v(vdda)'
 esnh snh 0 vol='on * v(vswn)'
 esnd snd 0 vol='(1 - on) * v(vswn)'
-xsource vdda 0 vbp vcp sph spd chp isrc_p
-xsink vdda 0 vbn vcn snh snd chn isrc_n
+xsource vdda 0 vbp vcp sph spd chp dump isrc_p
+xsink vdda 0 vbn vcn snh snd chn dump isrc_n
+xdump vdda 0 iota vbn vcm sense dump dump_reg
+* Series break in the regulator loop, for its loop gain
+vbreak sense dump dc 0 ac 0
 vchp chp 0 {vdd/2}
 vchn chn 0 {vdd/2}
 
@@ -56,5 +60,18 @@ let xp_step_mv = abs(v(xsource.xp) - $xp_on) * 1000
 let xn_step_mv = abs(v(xsink.xn) - $xn_on) * 1000
 echo "xp_step_mv = $&xp_step_mv"
 echo "xn_step_mv = $&xn_step_mv"
+
+* Dump regulator loop gain, both currents in the dump
+alter vbreak ac = 1
+ac dec 20 1k 10g
+let loop = -v(dump) / v(sense)
+let loop_db = db(loop)
+let loop_ph = 180 * cph(loop) / pi
+meas ac dump_ugf when loop_db=0 fall=last
+meas ac dump_ph find loop_ph at=dump_ugf
+let dump_pm_deg = 180 + dump_ph
+let dump_ugf_mhz = dump_ugf / 1e6
+echo "dump_ugf_mhz = $&dump_ugf_mhz"
+echo "dump_pm_deg = $&dump_pm_deg"
 .endc
 .end

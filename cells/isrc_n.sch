@@ -100,20 +100,7 @@ C {lab_pin.sym} 630 -180 0 1 {name=l9 lab=snh}
 N 550 -120 700 -120 {}
 N 700 -120 900 -120 {}
 C {lab_wire.sym} 700 -120 0 0 {name=l10 lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -220 0 0 {name=MDD l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
-T {dump diode near vcm, so both
-switch drains sit alike} 1010 -235 0 0 0.2 0.2 {}
-N 900 -120 900 -160 {}
-N 900 -160 900 -190 {}
-N 860 -220 840 -220 {}
-N 840 -220 840 -160 {}
-N 840 -160 900 -160 {}
-N 900 -220 920 -220 {}
-N 920 -220 920 -250 {}
-N 920 -250 900 -250 {}
-N 900 -250 900 -300 {}
+C {iopin.sym} 900 -120 0 0 {name=p8 lab=dump}
 N 820 -300 900 -300 {}
 N 900 -300 980 -300 {}
 

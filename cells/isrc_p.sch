@@ -100,20 +100,7 @@ C {lab_pin.sym} 630 180 0 1 {name=l9 lab=sph}
 N 550 120 700 120 {}
 N 700 120 900 120 {}
 C {lab_wire.sym} 700 120 0 0 {name=l10 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 220 0 0 {name=MDD l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-T {dump diode near vcm, so both
-switch drains sit alike} 1010 205 0 0 0.2 0.2 {}
-N 900 120 900 160 {}
-N 900 160 900 190 {}
-N 860 220 840 220 {}
-N 840 220 840 160 {}
-N 840 160 900 160 {}
-N 900 220 920 220 {}
-N 920 220 920 250 {}
-N 920 250 900 250 {}
-N 900 250 900 300 {}
+C {iopin.sym} 900 120 0 0 {name=p8 lab=dump}
 N 820 300 900 300 {}
 N 900 300 980 300 {}
 

@@ -1,8 +1,9 @@
 * tac_core: pair drivers, current sources, integrator and OTA (the drawn core)
 .subckt tac_core vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn
 xdrivers wph wpd wnh wnd vdda vssa vswp vswn sph spd snh snd pair_drivers
-xsource vdda vssa vbp vcp sph spd chp isrc_p
-xsink vdda vssa vbn vcn snh snd chn isrc_n
+xsource vdda vssa vbp vcp sph spd chp dump isrc_p
+xsink vdda vssa vbn vcn snh snd chn dump isrc_n
+xdump vdda vssa iota vbn vcm dump dump dump_reg
 xinteg vdda vssa chp chn vgp vgn outp outn vref sh shb rs rsb pre preb integ
 xota vdda vssa vgp vgn outp outn vcm iota rs rsb ota
 .ends tac_core

@@ -1,0 +1,257 @@
+# Drawing procs shared by the core cells (micrometres, 5 nm grid)
+
+namespace eval core {
+    variable pins
+    array set pins {}
+}
+
+proc core::snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc core::area {x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+}
+
+proc core::fill {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc core::wipe {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    erase $layer
+}
+
+# Metal names by level, TopMetal1 and TopMetal2 being 6 and 7
+proc core::metal {level} {
+    return "metal$level"
+}
+
+# One cut region between level and level+1 over the rectangle given,
+# with both metals painted over the whole rectangle
+proc core::via {level x1 y1 x2 y2} {
+    fill [metal $level] $x1 $y1 $x2 $y2
+    fill [metal [expr {$level + 1}]] $x1 $y1 $x2 $y2
+    switch $level {
+        5 {set inset 0.32}
+        6 {set inset 0.0}
+        default {set inset 0.05}
+    }
+    fill via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# Vias from level low up to level high, all over one rectangle
+proc core::stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level < $high} {incr level} {
+        via $level $x1 $y1 $x2 $y2
+    }
+}
+
+# Square via stack of side size centred on (x, y)
+proc core::dot {low high x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    stack $low $high [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Horizontal and vertical wires by centre line
+proc core::hwire {level x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    fill [metal $level] $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc core::vwire {level x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    fill [metal $level] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Port label on metal, remembered for the level above
+proc core::pin {cell net level x1 y1 x2 y2} {
+    variable pins
+    area $x1 $y1 $x2 $y2
+    label $net c [metal $level]
+    select area label
+    port make
+    select clear
+    lappend pins($cell,$net) [list $level $x1 $y1 $x2 $y2]
+}
+
+# Frame of one layer between an outer rectangle and one width inside it
+proc core::frame {layer x1 y1 x2 y2 width} {
+    fill $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    fill $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    fill $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    fill $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# Guard ring: p+ on the substrate (kind p) or n+ in an n-well (kind n),
+# 0.5 um wide, with its Metal1 over it
+proc core::ring {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        fill nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] \
+            [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    frame $diffusion $x1 $y1 $x2 $y2 0.5
+    frame metal1 $x1 $y1 $x2 $y2 0.5
+    frame $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] \
+        [expr {$x2 - 0.12}] [expr {$y2 - 0.12}] 0.26
+}
+
+# One kit transistor centred on (x, y); the result gives the x of every
+# source/drain stripe and gate finger
+proc core::mos {type x y w l nf} {
+    set name [magic::gencell_makecell sg13g2::sg13_lv_$type \
+        w $w l $l nf $nf viagate 0 topc 1 botc 1]
+    area $x $y $x $y
+    getcell $name child 0 0
+    set pitch [expr {$l + 0.38}]
+    set left [expr {$x - $nf * $pitch / 2.0}]
+    set stripes {}
+    set gates {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend stripes [expr {$left + $index * $pitch}]
+        if {$index < $nf} {
+            lappend gates [expr {$left + ($index + 0.5) * $pitch}]
+        }
+    }
+    return [dict create stripes $stripes gates $gates pitch $pitch]
+}
+
+# A row of transistors of one width and length, left to right with a
+# gap between them. Every segment is {stripe nets} {gate nets}. Source
+# and drain nets leave on Metal3 tracks north or south, each given as
+# {side index}; gate nets on Metal1 bars north or south of the fingers,
+# then on Metal2 risers past the tracks. The tracks run past the row by
+# extend, one value or {left right}. Returns the track rectangles
+# and riser ends by net.
+proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0}} {
+    set half [expr {$w / 2.0}]
+    set pitch [expr {$l + 0.38}]
+
+    # widths first, to centre the row on x
+    set total 0.0
+    foreach segment $segments {
+        set nf [llength [lindex $segment 1]]
+        set total [expr {$total + $nf * $pitch + 0.3 + $gap}]
+    }
+    set total [expr {$total - $gap}]
+    set cursor [expr {$x - $total / 2.0}]
+
+    set placed {}
+    foreach segment $segments {
+        lassign $segment stripenets gatenets
+        set nf [llength $gatenets]
+        set width [expr {$nf * $pitch + 0.3}]
+        set device [mos $type [expr {$cursor + $width / 2.0}] $y $w $l $nf]
+        lappend placed [list $device $stripenets $gatenets]
+        set cursor [expr {$cursor + $width + $gap}]
+    }
+    lassign [concat $extend $extend] left right
+    set xmin [expr {$x - $total / 2.0 - $left}]
+    set xmax [expr {$x + $total / 2.0 + $right}]
+    set risers(n) 0
+    set risers(s) 0
+
+    # track centres
+    set result [dict create]
+    set depth(n) 0
+    set depth(s) 0
+    dict for {net place} $tracks {
+        lassign $place side index
+        set offset [expr {$half + 1.3 + $index * 1.0}]
+        set sign [expr {$side eq "n" ? 1 : -1}]
+        set centre [expr {$y + $sign * $offset}]
+        set trackat($net) $centre
+        hwire 3 $xmin $xmax $centre 0.6
+        dict set result $net [list 3 $xmin [expr {$centre - 0.3}] $xmax [expr {$centre + 0.3}]]
+        if {$index + 1 > $depth($side)} {set depth($side) [expr {$index + 1}]}
+    }
+
+    foreach item $placed {
+        lassign $item device stripenets gatenets
+        set stripes [dict get $device stripes]
+        set gates [dict get $device gates]
+
+        # source and drain stripes up or down to their tracks
+        foreach sx $stripes net $stripenets {
+            set centre $trackat($net)
+            set end [expr {$centre > $y ? $centre + 0.15 : $centre - 0.15}]
+            vwire 2 $sx $y $end 0.2
+            fill via2 [expr {$sx - 0.1}] [expr {$centre - 0.1}] \
+                [expr {$sx + 0.1}] [expr {$centre + 0.1}]
+        }
+
+        # gate bars, one per net and side in this device
+        foreach net [lsort -unique $gatenets] {
+            set side [dict get $gatesides $net]
+            set sign [expr {$side eq "n" ? 1 : -1}]
+            set bar [expr {$y + $sign * ($half + 0.75)}]
+            set fingers {}
+            foreach gx $gates gnet $gatenets {
+                if {$gnet eq $net} {
+                    lappend fingers $gx
+                    vwire 1 $gx [expr {$y + $sign * ($half + 0.2)}] $bar 0.2
+                }
+            }
+            set first [lindex $fingers 0]
+            set last [lindex $fingers end]
+            # the riser sits past the outer stripe, on the side nearer the row centre
+            if {([lindex $stripes 0] + [lindex $stripes end]) / 2.0 < $x} {
+                set rx [expr {[lindex $stripes end] + 0.75}]
+            } else {
+                set rx [expr {[lindex $stripes 0] - 0.75}]
+            }
+            if {[llength $fingers] > 0} {
+                set bx1 [expr {min($first, $rx) - 0.1}]
+                set bx2 [expr {max($last, $rx) + 0.1}]
+                hwire 1 $bx1 $bx2 $bar 0.4
+            }
+            dot 1 2 $rx $bar 0.4
+            if {[info exists trackat($net)] && ($trackat($net) - $y) * $sign > 0} {
+                set end $trackat($net)
+                vwire 2 $rx $bar $end 0.4
+                dot 2 3 $rx $end 0.4
+            } else {
+                # later risers end further out, so lines to the left cross none
+                set end [expr {$y + $sign * ($half + 1.3 + ($depth($side) + $risers($side)) * 1.0)}]
+                incr risers($side)
+                vwire 2 $rx $bar [expr {$end + $sign * 0.2}] 0.4
+                dict lappend result gate:$net [list $rx $end]
+            }
+        }
+    }
+    set first [lindex [dict get [lindex $placed 0 0] stripes] 0]
+    set last [lindex [dict get [lindex $placed end 0] stripes] end]
+    dict set result span [list [expr {$first - 0.15}] [expr {$last + 0.15}]]
+    dict set result south [expr {$y - $half - 1.3 - ($depth(s) + $risers(s)) * 1.0 + 0.5}]
+    dict set result north [expr {$y + $half + 1.3 + ($depth(n) + $risers(n)) * 1.0 - 0.5}]
+    return $result
+}
+
+# Metal4 column at x joining Metal3 lines at the heights given
+proc core::column {x heights {width 0.6}} {
+    set low [expr {[tcl::mathfunc::min {*}$heights] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$heights] + 0.3}]
+    vwire 4 $x $low $high $width
+    foreach y $heights {
+        dot 3 4 $x $y 0.4
+    }
+    return [list $low $high]
+}
+
+# Gate riser end to a Metal3 line running to x
+proc core::riser {end x} {
+    lassign $end rx ry
+    dot 2 3 $rx $ry 0.4
+    hwire 3 $rx $x $ry 0.4
+    return $ry
+}

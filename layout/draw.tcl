@@ -10,6 +10,8 @@ proc core::snap {value} {
 }
 
 proc core::area {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
 }
 
@@ -131,9 +133,10 @@ proc core::mos {type x y w l nf} {
 # and drain nets leave on Metal3 tracks north or south, each given as
 # {side index}; gate nets on Metal1 bars north or south of the fingers,
 # then on Metal2 risers past the tracks. The tracks run past the row by
-# extend, one value or {left right}. Returns the track rectangles
+# extend, one value or {left right}, or on the left to the x that ends
+# gives for the net. Returns the track rectangles
 # and riser ends by net.
-proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0}} {
+proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {ends {}}} {
     set half [expr {$w / 2.0}]
     set pitch [expr {$l + 0.38}]
 
@@ -171,8 +174,10 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0}} {
         set sign [expr {$side eq "n" ? 1 : -1}]
         set centre [expr {$y + $sign * $offset}]
         set trackat($net) $centre
-        hwire 3 $xmin $xmax $centre 0.6
-        dict set result $net [list 3 $xmin [expr {$centre - 0.3}] $xmax [expr {$centre + 0.3}]]
+        set start $xmin
+        if {[dict exists $ends $net]} {set start [expr {[dict get $ends $net] - 0.3}]}
+        hwire 3 $start $xmax $centre 0.6
+        dict set result $net [list 3 $start [expr {$centre - 0.3}] $xmax [expr {$centre + 0.3}]]
         if {$index + 1 > $depth($side)} {set depth($side) [expr {$index + 1}]}
     }
 
@@ -188,6 +193,24 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0}} {
             vwire 2 $sx $y $end 0.2
             fill via2 [expr {$sx - 0.1}] [expr {$centre - 0.1}] \
                 [expr {$sx + 0.1}] [expr {$centre + 0.1}]
+        }
+
+        # pads left without a bar get Metal1 enough for the area rule
+        foreach side {n s} {
+            set sign [expr {$side eq "n" ? 1 : -1}]
+            set run {}
+            foreach gx [concat $gates {{}}] gnet [concat $gatenets {{}}] {
+                if {$gx ne "" && [dict get $gatesides $gnet] ne $side} {
+                    lappend run $gx
+                    continue
+                }
+                if {[llength $run] > 0} {
+                    fill metal1 [expr {[lindex $run 0] - 0.2}] \
+                        [expr {$y + $sign * ($half + 0.12)}] \
+                        [expr {[lindex $run end] + 0.2}] [expr {$y + $sign * ($half + 0.37)}]
+                    set run {}
+                }
+            }
         }
 
         # gate bars, one per net and side in this device
@@ -237,6 +260,19 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0}} {
     return $result
 }
 
+# Net lists for the stripes and fingers of a row
+proc core::alternate {rail net nf} {
+    set stripes {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend stripes [expr {$index % 2 ? $net : $rail}]
+    }
+    return $stripes
+}
+
+proc core::repeat {net count} {
+    return [lrepeat $count $net]
+}
+
 # Metal4 column at x joining Metal3 lines at the heights given
 proc core::column {x heights {width 0.6}} {
     set low [expr {[tcl::mathfunc::min {*}$heights] - 0.3}]
@@ -246,6 +282,12 @@ proc core::column {x heights {width 0.6}} {
         dot 3 4 $x $y 0.4
     }
     return [list $low $high]
+}
+
+# Centre height of a track rectangle
+proc core::trackmid {rect} {
+    lassign $rect level x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
 }
 
 # Gate riser end to a Metal3 line running to x

@@ -3,43 +3,6 @@
 cellname create pair_drivers
 load pair_drivers
 
-proc core::alternate {rail net nf} {
-    set stripes {}
-    for {set index 0} {$index <= $nf} {incr index} {
-        lappend stripes [expr {$index % 2 ? $net : $rail}]
-    }
-    return $stripes
-}
-
-proc core::repeat {net count} {
-    return [lrepeat $count $net]
-}
-
-# NMOS rows in one p+ ring
-set sink [core::row nmos 0 0 1.5 0.13 [list \
-    [list [core::alternate vssa snh 2] [core::repeat wnh 2]] \
-    [list [core::alternate vssa snd 2] [core::repeat wnd 2]]] \
-    {snh {n 0} snd {n 1} vssa {s 0}} {wnh s wnd s} 2.0 {30 1}]
-set source [core::row nmos 0 10.5 3 0.13 [list \
-    [list [core::alternate vswp sph 6] [core::repeat wph 6]] \
-    [list [core::alternate vswp spd 6] [core::repeat wpd 6]]] \
-    {sph {n 0} spd {n 1} vswp {s 0}} {wph s wpd s} 2.0 {30 1}]
-core::ring p -6.5 -2.8 6.5 13.4
-
-# source driver PMOS in a well on vdda
-set sourceup [core::row pmos 0 21.5 3 0.13 [list \
-    [list [core::alternate vdda sph 2] [core::repeat wph 2]] \
-    [list [core::alternate vdda spd 2] [core::repeat wpd 2]]] \
-    {sph {n 0} spd {n 1} vdda {s 0}} {wph s wpd s} 2.0 {30 1}]
-core::ring n -6.5 17.9 6.5 24.4
-
-# sink driver PMOS in a well of their own on vswn
-set sinkup [core::row pmos 0 33 4 0.13 [list \
-    [list [core::alternate vswn snh 8] [core::repeat wnh 8]] \
-    [list [core::alternate vswn snd 8] [core::repeat wnd 8]]] \
-    {snh {n 0} snd {n 1} vswn {s 0}} {wnh s wnd s} 2.0 {30 1}]
-core::ring n -7.5 29.0 7.5 36.4
-
 # Metal4 columns on the left, one a net
 set nets {vssa vswp vdda vswn sph spd snh snd wph wpd wnh wnd}
 set index 0
@@ -48,10 +11,32 @@ foreach net $nets {
     set heights($net) {}
     incr index
 }
-proc core::trackmid {rect} {
-    lassign $rect level x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
+
+# NMOS rows in one p+ ring
+set sink [core::row nmos 0 0 1.5 0.13 [list \
+    [list [core::alternate vssa snh 2] [core::repeat wnh 2]] \
+    [list [core::alternate vssa snd 2] [core::repeat wnd 2]]] \
+    {snh {n 0} snd {n 1} vssa {s 0}} {wnh s wnd s} 2.0 1.0 [array get columnx]]
+set source [core::row nmos 0 10.5 3 0.13 [list \
+    [list [core::alternate vswp sph 6] [core::repeat wph 6]] \
+    [list [core::alternate vswp spd 6] [core::repeat wpd 6]]] \
+    {sph {n 0} spd {n 1} vswp {s 0}} {wph s wpd s} 2.0 1.0 [array get columnx]]
+core::ring p -6.5 -2.8 6.5 13.4
+
+# source driver PMOS in a well on vdda
+set sourceup [core::row pmos 0 21.5 3 0.13 [list \
+    [list [core::alternate vdda sph 2] [core::repeat wph 2]] \
+    [list [core::alternate vdda spd 2] [core::repeat wpd 2]]] \
+    {sph {n 0} spd {n 1} vdda {s 0}} {wph s wpd s} 2.0 1.0 [array get columnx]]
+core::ring n -6.5 17.9 6.5 24.4
+
+# sink driver PMOS in a well of their own on vswn
+set sinkup [core::row pmos 0 33 4 0.13 [list \
+    [list [core::alternate vswn snh 8] [core::repeat wnh 8]] \
+    [list [core::alternate vswn snd 8] [core::repeat wnd 8]]] \
+    {snh {n 0} snd {n 1} vswn {s 0}} {wnh s wnd s} 2.0 1.0 [array get columnx]]
+core::ring n -7.5 29.0 7.5 36.4
+
 foreach result [list $sink $source $sourceup $sinkup] {
     dict for {key value} $result {
         if {[info exists columnx($key)]} {
@@ -65,12 +50,10 @@ foreach result [list $sink $source $sourceup $sinkup] {
     }
 }
 
-# rings to their rails on Metal1, then up at the column
-foreach {net ringy} {vssa -2.55 vdda 18.15 vswn 29.25} {
-    core::hwire 1 $columnx($net) -6.0 $ringy 0.5
-    core::dot 1 3 $columnx($net) $ringy 0.4
-    lappend heights($net) $ringy
-}
+# rings up to their rail tracks where these cross the left side
+core::dot 1 3 -6.25 [core::trackmid [dict get $sink vssa]] 0.4
+core::dot 1 3 -6.25 [core::trackmid [dict get $sourceup vdda]] 0.4
+core::dot 1 3 -7.25 [core::trackmid [dict get $sinkup vswn]] 0.4
 
 set top 40.0
 foreach net $nets {

@@ -297,3 +297,20 @@ proc core::riser {end x} {
     hwire 3 $rx $x $ry 0.4
     return $ry
 }
+
+# Heights at which each net's tracks and gate lines meet its column
+proc core::collect {results columnsname heightsname} {
+    upvar $columnsname columnx $heightsname heights
+    foreach result $results {
+        dict for {key value} $result {
+            if {[info exists columnx($key)]} {
+                lappend heights($key) [trackmid $value]
+            } elseif {[string match gate:* $key]} {
+                set net [string range $key 5 end]
+                foreach end $value {
+                    lappend heights($net) [riser $end $columnx($net)]
+                }
+            }
+        }
+    }
+}

@@ -37,18 +37,7 @@ set sinkup [core::row pmos 0 33 4 0.13 [list \
     {snh {n 0} snd {n 1} vswn {s 0}} {wnh s wnd s} 2.0 1.0 [array get columnx]]
 core::ring n -7.5 29.0 7.5 36.4
 
-foreach result [list $sink $source $sourceup $sinkup] {
-    dict for {key value} $result {
-        if {[info exists columnx($key)]} {
-            lappend heights($key) [core::trackmid $value]
-        } elseif {[string match gate:* $key]} {
-            set net [string range $key 5 end]
-            foreach end $value {
-                lappend heights($net) [core::riser $end $columnx($net)]
-            }
-        }
-    }
-}
+core::collect [list $sink $source $sourceup $sinkup] columnx heights
 
 # rings up to their rail tracks where these cross the left side
 core::dot 1 3 -6.25 [core::trackmid [dict get $sink vssa]] 0.4

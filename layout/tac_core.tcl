@@ -10,7 +10,7 @@ proc core::write {cell} {
     gds write build/layout/$cell.gds
 }
 
-foreach cell {pair_drivers} {
+foreach cell {pair_drivers isrc_p} {
     source layout/$cell.tcl
     core::write $cell
 }

@@ -135,27 +135,37 @@ proc core::mos {type x y w l nf} {
 # then on Metal2 risers past the tracks. The tracks run past the row by
 # extend, one value or {left right}, or on the left to the x that ends
 # gives for the net. Returns the track rectangles
-# and riser ends by net.
+# and riser ends by net. A segment may add its own width and length.
 proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {ends {}}} {
-    set half [expr {$w / 2.0}]
-    set pitch [expr {$l + 0.38}]
+    # a segment may carry its own width and length after its nets
+    set sized {}
+    set wmax $w
+    foreach segment $segments {
+        lassign $segment stripenets gatenets sw sl
+        if {$sw eq ""} {set sw $w}
+        if {$sl eq ""} {set sl $l}
+        lappend sized [list $stripenets $gatenets $sw $sl]
+        set wmax [expr {max($wmax, $sw)}]
+    }
+    set half [expr {$wmax / 2.0}]
 
     # widths first, to centre the row on x
     set total 0.0
-    foreach segment $segments {
-        set nf [llength [lindex $segment 1]]
-        set total [expr {$total + $nf * $pitch + 0.3 + $gap}]
+    foreach segment $sized {
+        lassign $segment stripenets gatenets sw sl
+        set nf [llength $gatenets]
+        set total [expr {$total + $nf * ($sl + 0.38) + 0.3 + $gap}]
     }
     set total [expr {$total - $gap}]
     set cursor [expr {$x - $total / 2.0}]
 
     set placed {}
-    foreach segment $segments {
-        lassign $segment stripenets gatenets
+    foreach segment $sized {
+        lassign $segment stripenets gatenets sw sl
         set nf [llength $gatenets]
-        set width [expr {$nf * $pitch + 0.3}]
-        set device [mos $type [expr {$cursor + $width / 2.0}] $y $w $l $nf]
-        lappend placed [list $device $stripenets $gatenets]
+        set width [expr {$nf * ($sl + 0.38) + 0.3}]
+        set device [mos $type [expr {$cursor + $width / 2.0}] $y $sw $sl $nf]
+        lappend placed [list $device $stripenets $gatenets [expr {$sw / 2.0}]]
         set cursor [expr {$cursor + $width + $gap}]
     }
     lassign [concat $extend $extend] left right
@@ -182,7 +192,7 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
     }
 
     foreach item $placed {
-        lassign $item device stripenets gatenets
+        lassign $item device stripenets gatenets dhalf
         set stripes [dict get $device stripes]
         set gates [dict get $device gates]
 
@@ -206,8 +216,8 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
                 }
                 if {[llength $run] > 0} {
                     fill metal1 [expr {[lindex $run 0] - 0.2}] \
-                        [expr {$y + $sign * ($half + 0.12)}] \
-                        [expr {[lindex $run end] + 0.2}] [expr {$y + $sign * ($half + 0.37)}]
+                        [expr {$y + $sign * ($dhalf + 0.12)}] \
+                        [expr {[lindex $run end] + 0.2}] [expr {$y + $sign * ($dhalf + 0.37)}]
                     set run {}
                 }
             }
@@ -217,12 +227,12 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
         foreach net [lsort -unique $gatenets] {
             set side [dict get $gatesides $net]
             set sign [expr {$side eq "n" ? 1 : -1}]
-            set bar [expr {$y + $sign * ($half + 0.75)}]
+            set bar [expr {$y + $sign * ($dhalf + 0.75)}]
             set fingers {}
             foreach gx $gates gnet $gatenets {
                 if {$gnet eq $net} {
                     lappend fingers $gx
-                    vwire 1 $gx [expr {$y + $sign * ($half + 0.2)}] $bar 0.2
+                    vwire 1 $gx [expr {$y + $sign * ($dhalf + 0.2)}] $bar 0.2
                 }
             }
             set first [lindex $fingers 0]

@@ -10,7 +10,7 @@ proc core::write {cell} {
     gds write build/layout/$cell.gds
 }
 
-foreach cell {pair_drivers isrc_p isrc_n} {
+foreach cell {pair_drivers isrc_p isrc_n integ} {
     source layout/$cell.tcl
     core::write $cell
 }

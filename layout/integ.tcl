@@ -1,0 +1,219 @@
+# Integrator: C_H, C_F and C_pre arrays with the sample, reset and pedestal switches
+
+cellname create integ
+load integ
+
+# The positive half sits below the axis and the negative half is its mirror
+# image above, so every height below is given for the positive half.
+set axis 51.0
+proc core::mirror {y half} {
+    variable axis
+    return [expr {$half eq "p" ? $y : 2.0 * $::axis - $y}]
+}
+
+# Metal4 columns between C_H and the switches, one a net
+set nets {chp chn vgp vgn outp outn platep platen vref vssa vdda sh shb rs rsb pre preb}
+array unset columnx
+array unset heights
+set index 0
+foreach net $nets {
+    set columnx($net) [expr {172.0 + 1.4 * $index}]
+    set heights($net) {}
+    incr index
+}
+set ends [array get columnx]
+
+# C_H: 6 x 4 units of 23.45 um, the middle 2 x 4 active and a ring of dummies
+set hold [magic::gencell_makecell sg13g2::cap_cmim w 23.45 l 23.45]
+set pitch 25.5
+for {set column 0} {$column < 6} {incr column} {
+    for {set row 0} {$row < 4} {incr row} {
+        core::area [expr {12.75 + $pitch * $column}] [expr {12.75 + $pitch * $row}] \
+            [expr {12.75 + $pitch * $column}] [expr {12.75 + $pitch * $row}]
+        getcell $hold child 0 0
+    }
+}
+# bottom plates all on vssa, one Metal5 plane
+core::fill metal5 -0.2 -0.2 153.2 102.2
+
+# dummy top plates joined in a TopMetal1 frame and tied down to the plane
+foreach {x1 y1 x2 y2} {1.225 1.225 151.775 24.275  1.225 77.725 151.775 100.775
+                       1.225 1.225 24.275 100.775  128.725 1.225 151.775 100.775} {
+    core::fill metal6 $x1 $y1 $x2 $y2
+}
+foreach y {12.75 89.25} {
+    for {set column 1} {$column < 6} {incr column} {
+        set x [expr {$pitch * $column}]
+        core::via 5 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    }
+}
+
+# active units A B B A below the axis and B A A B above, on TopMetal2 strips:
+# chp on the upper strip of each row, chn on the lower one
+foreach row {1 2} pattern {{chp chn chn chp} {chn chp chp chn}} {
+    set yc [expr {12.75 + $pitch * $row}]
+    set strip(chp,$row) [list [expr {$yc + 2.0}] [expr {$yc + 9.0}]]
+    set strip(chn,$row) [list [expr {$yc - 9.0}] [expr {$yc - 2.0}]]
+    foreach net $pattern column {1 2 3 4} {
+        set xc [expr {12.75 + $pitch * $column}]
+        lassign $strip($net,$row) y1 y2
+        core::fill via6 [expr {$xc - 3.0}] [expr {$y1 + 0.5}] [expr {$xc + 3.0}] [expr {$y2 - 0.5}]
+    }
+    lassign $strip(chp,$row) y1 y2
+    core::fill metal7 26.0 $y1 160.0 $y2
+    core::via 6 156.0 $y1 160.0 $y2
+    lassign $strip(chn,$row) y1 y2
+    core::fill metal7 26.0 $y1 168.0 $y2
+}
+
+# chp down the TopMetal1 bar, chn up the TopMetal2 bar, both to Metal3
+core::fill metal6 156.0 8.0 160.0 [expr {12.75 + $pitch * 2 + 9.0}]
+core::stack 3 6 156.0 8.0 160.0 12.0
+core::hwire 3 156.0 $columnx(chp) 10.0 0.6
+lappend heights(chp) 10.0
+core::fill metal7 164.0 [expr {12.75 + $pitch - 9.0}] 168.0 94.0
+core::stack 3 7 164.0 90.0 168.0 94.0
+core::hwire 3 164.0 $columnx(chn) 92.0 0.6
+lappend heights(chn) 92.0
+
+# the plane to vssa
+core::stack 3 5 149.0 2.0 152.0 5.0
+core::hwire 3 149.0 $columnx(vssa) 3.5 0.6
+lappend heights(vssa) 3.5
+
+# C_F and C_pre: 8 x 5 units of 5.69 um in columns P N N P P N N P, with a
+# ring of dummies. Every column has its top plates on one TopMetal2 strip and
+# its bottom plates on two Metal4 lines beneath it.
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 5.69 l 5.69]
+set small 7.6
+set centrex 260.0
+set left [expr {$centrex - 4.5 * $small}]
+set bottom [expr {$axis - 3.0 * $small}]
+for {set column 0} {$column < 10} {incr column} {
+    for {set row 0} {$row < 7} {incr row} {
+        set x [expr {$left + $small * $column}]
+        set y [expr {$bottom + $small * $row}]
+        core::area $x $y $x $y
+        getcell $unit child 0 0
+    }
+}
+
+# C_pre units, the rest of the active ones being C_F
+set precharge {{0 2} {7 2} {0 1} {7 3} {3 2} {4 2} {3 1}}
+foreach place $precharge {
+    lassign $place column row
+    set pre(p,$column,$row) 1
+    # the negative side takes the next column inwards
+    set column [expr {$column in {0 4} ? $column + 1 : $column - 1}]
+    set pre(n,$column,$row) 1
+}
+
+# positive side bars below the array, negative side above
+set heights(vgp) {}
+foreach half {p n} pattern {{0 3 4 7} {1 2 5 6}} {
+    set sign [expr {$half eq "p" ? 1 : -1}]
+    set outbar [core::mirror 22.7 $half]
+    set platebar [core::mirror 21.5 $half]
+    set gatebar [core::mirror 18.5 $half]
+    set edge [core::mirror [expr {$bottom + 2.0}] $half]
+    set far [core::mirror [expr {$bottom + 5.0 * $small + 1.0}] $half]
+    foreach active $pattern {
+        set xc [expr {$left + $small * ($active + 1)}]
+        set outx [expr {$xc - 1.6}]
+        set platex [expr {$xc + 1.6}]
+        core::vwire 4 $outx [expr {$outbar - $sign * 0.4}] $far 1.4
+        core::vwire 4 $platex [expr {$platebar - $sign * 0.4}] $far 1.4
+        core::dot 3 4 $outx $outbar 0.6
+        core::dot 3 4 $platex $platebar 0.6
+        core::vwire 7 $xc [expr {$gatebar - $sign * 1.5}] $far 4.0
+        for {set row 1} {$row <= 5} {incr row} {
+            set y [expr {$bottom + $small * $row}]
+            set x [expr {[info exists pre($half,$active,[expr {$row - 1}])] ? $platex : $outx}]
+            core::fill via4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            core::fill via6 [expr {$xc - 1.95}] [expr {$y - 1.95}] [expr {$xc + 1.95}] [expr {$y + 1.95}]
+        }
+    }
+    set right [expr {$left + $small * 8 + 2.5}]
+    foreach net [list out$half plate$half] y [list $outbar $platebar] {
+        core::hwire 3 $columnx($net) $right $y 0.8
+        lappend heights($net) $y
+    }
+    # top plates: a TopMetal2 bar, then down to Metal3 left of the array
+    core::fill metal7 218.0 [expr {$gatebar - 1.5}] $right [expr {$gatebar + 1.5}]
+    core::stack 3 7 218.0 [expr {$gatebar - 1.5}] 221.0 [expr {$gatebar + 1.5}]
+    core::hwire 3 $columnx(vg$half) 218.0 $gatebar 0.6
+    lappend heights(vg$half) $gatebar
+}
+
+# dummies: Metal5 and TopMetal1 frames, tied together and to vssa
+set x1 [expr {$left - 3.445}]
+set x2 [expr {$left + 9 * $small + 3.445}]
+set y1 [expr {$bottom - 3.445}]
+set y2 [expr {$bottom + 6 * $small + 3.445}]
+core::frame metal5 $x1 $y1 $x2 $y2 6.89
+core::frame metal6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}] 5.29
+for {set column 0} {$column < 9} {incr column} {
+    set x [expr {$left + $small * ($column + 0.5)}]
+    foreach y [list $bottom [expr {$bottom + 6 * $small}]] {
+        core::via 5 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    }
+}
+core::stack 3 5 [expr {$left - 1.0}] [expr {$axis - 1.0}] [expr {$left + 1.0}] [expr {$axis + 1.0}]
+core::hwire 3 $columnx(vssa) $left $axis 0.6
+lappend heights(vssa) $axis
+
+# Switches: NMOS in a p+ ring, PMOS in a well on vdda, the negative half
+# a mirror image of the positive one
+proc core::flip {places half} {
+    if {$half eq "p"} {return $places}
+    set result {}
+    dict for {net place} $places {
+        lassign $place side index
+        if {$index eq ""} {
+            dict set result $net [expr {$side eq "n" ? "s" : "n"}]
+        } else {
+            dict set result $net [list [expr {$side eq "n" ? "s" : "n"}] $index]
+        }
+    }
+    return $result
+}
+
+set switchx 207.0
+set rows {}
+foreach half {p n} {
+    set pedestal [expr {$half eq "p" ? {{{plate$half vref} {preb}} {{vssa plate$half} {pre}}}
+                                     : {{{plate$half vssa} {preb}} {{vref plate$half} {pre}}}}]
+    set segments [list \
+        [list [list ch$half vg$half ch$half] {sh sh} 4 1] \
+        [list [list vg$half out$half vg$half] {rs rs} 3 1]]
+    foreach segment $pedestal {
+        lassign $segment stripes gates
+        lappend segments [list [subst $stripes] $gates 2 0.5]
+    }
+    set nmos [core::row nmos $switchx [core::mirror -4.5 $half] 4 1 $segments \
+        [core::flip [list vg$half {n 0} ch$half {n 1} out$half {n 2} \
+            plate$half {s 0} vref {s 1} vssa {s 2}] $half] \
+        [core::flip {sh n rs n preb s pre s} $half] 2.0 1.0 $ends]
+    core::ring p 198.0 [core::mirror -8.0 $half] 216.0 [core::mirror -0.4 $half]
+    core::vwire 1 198.25 [core::mirror -7.9 $half] [core::mirror -9.8 $half] 0.4
+    core::dot 1 3 198.25 [core::mirror -9.8 $half] 0.4
+
+    set pmos [core::row pmos $switchx [core::mirror 10.5 $half] 4 1 [list \
+        [list [list ch$half vg$half ch$half vg$half ch$half] {shb shb shb shb}] \
+        [list [list vg$half out$half vg$half] {rsb rsb} 6 1]] \
+        [core::flip [list vg$half {n 0} ch$half {n 1} out$half {n 2} vdda {s 0}] $half] \
+        [core::flip {shb s rsb s} $half] 2.0 1.0 $ends]
+    core::ring n 199.5 [core::mirror 5.4 $half] 214.5 [core::mirror 15.0 $half]
+    core::dot 1 3 199.75 [core::mirror 6.2 $half] 0.4
+    lappend rows $nmos $pmos
+}
+core::collect $rows columnx heights
+
+# every column up to the top edge, labelled there
+set top 118.0
+foreach net $nets {
+    lassign [core::column $columnx($net) $heights($net)] low high
+    core::vwire 4 $columnx($net) $high $top 0.6
+    core::pin integ $net 4 [expr {$columnx($net) - 0.3}] [expr {$top - 1.0}] \
+        [expr {$columnx($net) + 0.3}] $top
+}

@@ -93,6 +93,8 @@ proc core::frame {layer x1 y1 x2 y2 width} {
 # Guard ring: p+ on the substrate (kind p) or n+ in an n-well (kind n),
 # 0.5 um wide, with its Metal1 over it
 proc core::ring {kind x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     if {$kind eq "n"} {
         fill nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] \
             [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]

@@ -213,6 +213,7 @@ core::collect $rows columnx heights
 set top 118.0
 foreach net $nets {
     lassign [core::column $columnx($net) $heights($net)] low high
+    if {$net in {platep platen}} continue
     core::vwire 4 $columnx($net) $high $top 0.6
     core::pin integ $net 4 [expr {$columnx($net) - 0.3}] [expr {$top - 1.0}] \
         [expr {$columnx($net) + 0.3}] $top

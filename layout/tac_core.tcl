@@ -1,6 +1,5 @@
 # Integrator core layout: subcells, the top cell tac_core and its GDS
 
-set root [pwd]
 file mkdir build/layout
 source layout/draw.tcl
 
@@ -10,9 +9,65 @@ proc core::write {cell} {
     gds write build/layout/$cell.gds
 }
 
-foreach cell {pair_drivers isrc_p isrc_n integ} {
+set cells {pair_drivers isrc_p isrc_n integ}
+foreach cell $cells {
     source layout/$cell.tcl
     core::write $cell
 }
 
+cellname create tac_core
+load tac_core
+
+# Placement: the integrator at the origin, the drivers and current
+# sources above its C_H array, and a channel of Metal3 lines above them
+array set origin {integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130}}
+foreach cell $cells {
+    lassign $origin($cell) x y
+    core::area $x $y $x $y
+    getcell $cell child 0 0
+}
+
+# channel lines, one a net, the supplies wider
+set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}
+set order {vssa vdda sph spd snh snd chp chn vgp vgn outp outn rs rsb vref sh shb pre preb
+           wph wpd wnh wnd vswp vswn vbp vcp vbn vcn vcm iota}
+set y 198.0
+foreach net $order {
+    set width [expr {$net in {vdda vssa} ? 2.0 : 0.5}]
+    set y [expr {$y + $width / 2.0}]
+    set liney($net) $y
+    set linewidth($net) $width
+    set y [expr {$y + $width / 2.0 + 0.8}]
+    set reach($net) {}
+}
+
+# every subcell pin straight up to its line
+foreach key [array names core::pins] {
+    lassign [split $key ,] cell net
+    if {$cell ni $cells} continue
+    lassign $origin($cell) dx dy
+    foreach rect $core::pins($key) {
+        lassign $rect level x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0 + $dx}]
+        core::vwire 4 $x [expr {$y2 + $dy}] [expr {$liney($net) + 0.3}] 0.6
+        core::dot 3 4 $x $liney($net) 0.4
+        lappend reach($net) $x
+    }
+}
+
+# lines from the left edge, where the ports are labelled, to the last pin
+set edge -6.0
+foreach net $order {
+    if {[llength $reach($net)] == 0} {set reach($net) [expr {$edge + 3.0}]}
+    set start [expr {$net in $ports ? $edge : [tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+    set end [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    core::hwire 3 $start $end $liney($net) $linewidth($net)
+    if {$net in $ports} {
+        set half [expr {$linewidth($net) / 2.0}]
+        core::pin tac_core $net 3 $edge [expr {$liney($net) - $half}] \
+            [expr {$edge + 2.0}] [expr {$liney($net) + $half}]
+    }
+}
+
+core::write tac_core
 quit -noprompt

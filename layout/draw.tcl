@@ -3,6 +3,7 @@
 namespace eval core {
     variable pins
     array set pins {}
+    variable axis 0.0
 }
 
 proc core::snap {value} {
@@ -325,4 +326,25 @@ proc core::collect {results columnsname heightsname} {
             }
         }
     }
+}
+
+# Height of a positive-half point in the half given, mirrored about axis
+proc core::mirror {y half} {
+    variable axis
+    return [expr {$half eq "p" ? $y : 2.0 * $axis - $y}]
+}
+
+# Track and gate sides of the positive half turned for the negative one
+proc core::flip {places half} {
+    if {$half eq "p"} {return $places}
+    set result {}
+    dict for {net place} $places {
+        lassign $place side index
+        if {$index eq ""} {
+            dict set result $net [expr {$side eq "n" ? "s" : "n"}]
+        } else {
+            dict set result $net [list [expr {$side eq "n" ? "s" : "n"}] $index]
+        }
+    }
+    return $result
 }

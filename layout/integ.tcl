@@ -5,11 +5,8 @@ load integ
 
 # The positive half sits below the axis and the negative half is its mirror
 # image above, so every height below is given for the positive half.
-set axis 51.0
-proc core::mirror {y half} {
-    variable axis
-    return [expr {$half eq "p" ? $y : 2.0 * $::axis - $y}]
-}
+set ::core::axis 51.0
+set axis $::core::axis
 
 # Metal4 columns between C_H and the switches, one a net
 set nets {chp chn vgp vgn outp outn platep platen vref vssa vdda sh shb rs rsb pre preb}
@@ -164,19 +161,6 @@ lappend heights(vssa) $axis
 
 # Switches: NMOS in a p+ ring, PMOS in a well on vdda, the negative half
 # a mirror image of the positive one
-proc core::flip {places half} {
-    if {$half eq "p"} {return $places}
-    set result {}
-    dict for {net place} $places {
-        lassign $place side index
-        if {$index eq ""} {
-            dict set result $net [expr {$side eq "n" ? "s" : "n"}]
-        } else {
-            dict set result $net [list [expr {$side eq "n" ? "s" : "n"}] $index]
-        }
-    }
-    return $result
-}
 
 set switchx 207.0
 set rows {}

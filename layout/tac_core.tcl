@@ -3,15 +3,28 @@
 file mkdir build/layout
 source layout/draw.tcl
 
+# Each cell script runs in a proc of its own, so its variables stay local
+proc core::build {cell} {
+    source layout/$cell.tcl
+}
+
 proc core::write {cell} {
     load $cell
     select top cell
     gds write build/layout/$cell.gds
 }
 
+# The OTA first, as its script keeps its state in global variables
+source layout/ota.tcl
+load ota
+foreach name {inp inn outp outn vcm ibias rs rsb vdda vssa} {
+    findlabel $name
+    set otapin($name) [box values]
+}
+
 set cells {pair_drivers isrc_p isrc_n integ}
 foreach cell $cells {
-    source layout/$cell.tcl
+    core::build $cell
     core::write $cell
 }
 
@@ -20,8 +33,9 @@ load tac_core
 
 # Placement: the integrator at the origin, the drivers and current
 # sources above its C_H array, and a channel of Metal3 lines above them
-array set origin {integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130}}
-foreach cell $cells {
+array set origin {integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130}
+                  ota {205 128}}
+foreach cell [concat $cells ota] {
     lassign $origin($cell) x y
     core::area $x $y $x $y
     getcell $cell child 0 0
@@ -53,6 +67,33 @@ foreach key [array names core::pins] {
         core::dot 3 4 $x $liney($net) 0.4
         lappend reach($net) $x
     }
+}
+
+# OTA signal pins west on Metal2, then up on Metal4 at staggered x
+lassign $origin(ota) otax otay
+set index 0
+foreach {pin net} {inp vgp inn vgn outp outp outn outn vcm vcm ibias iota rs rs rsb rsb} {
+    lassign $otapin($pin) x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0 + $otay}]
+    set x [expr {203.5 - 1.0 * $index}]
+    core::hwire 2 $x [expr {$otax + ($x1 + $x2) / 2.0}] $y 0.4
+    core::dot 2 4 $x $y 0.4
+    core::vwire 4 $x $y [expr {$liney($net) + 0.3}] 0.4
+    core::dot 3 4 $x $liney($net) 0.4
+    lappend reach($net) $x
+    incr index
+}
+
+# OTA rails out past its right edge and up
+foreach net {vssa vdda} x {417.0 420.0} {
+    lassign $otapin($net) x1 y1 x2 y2
+    set y1 [expr {$y1 + $otay}]
+    set y2 [expr {$y2 + $otay}]
+    core::fill metal2 [expr {$otax + $x2 - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    core::stack 2 4 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    core::vwire 4 $x $y1 [expr {$liney($net) + 0.5}] 2.0
+    core::fill via3 [expr {$x - 0.8}] [expr {$liney($net) - 0.8}] [expr {$x + 0.8}] [expr {$liney($net) + 0.8}]
+    lappend reach($net) [expr {$x + 1.0}]
 }
 
 # lines from the left edge, where the ports are labelled, to the last pin

@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sar_logic.sv
 
 .PHONY: all netlists rtl check test signoff q2 crossings clean
-all: netlists rtl build/tac_core.spice
+all: netlists rtl build/tac_core.spice build/layout/tac_core.gds
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,16 @@ build/xschem/%.spice: cells/%.sch
 CORE_CELLS := pair_drivers isrc_p isrc_n integ ota
 build/tac_core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_CELLS)) spice/tac_core.spice
 	cat $^ > $@
+
+# Core layout from the Magic scripts. Magic writes rppd bodies without
+# EXTBlock, so extblock.py adds it to the GDS afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/tac_core.gds: $(wildcard layout/*.tcl) layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tac_core.tcl >build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
 
 rtl: build/rtl/sar_logic.vvp
 

@@ -21,7 +21,6 @@ foreach name {inp inn outp outn vcm ibias rs rsb vdda vssa} {
     findlabel $name
     set otapin($name) [box values]
 }
-core::write ota
 
 set cells {pair_drivers isrc_p isrc_n integ}
 foreach cell $cells {

@@ -21,11 +21,6 @@ proc core::fill {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc core::wipe {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    erase $layer
-}
-
 # Metal names by level, TopMetal1 and TopMetal2 being 6 and 7
 proc core::metal {level} {
     return "metal$level"
@@ -128,19 +123,19 @@ proc core::mos {type x y w l nf} {
             lappend gates [expr {$left + ($index + 0.5) * $pitch}]
         }
     }
-    return [dict create stripes $stripes gates $gates pitch $pitch]
+    return [dict create stripes $stripes gates $gates]
 }
 
-# A row of transistors of one width and length, left to right with a
-# gap between them. Every segment is {stripe nets} {gate nets}. Source
-# and drain nets leave on Metal3 tracks north or south, each given as
-# {side index}; gate nets on Metal1 bars north or south of the fingers,
-# then on Metal2 risers past the tracks. The tracks run past the row by
-# extend, one value or {left right}, or on the left to the x that ends
-# gives for the net. Returns the track rectangles
-# and riser ends by net. A segment may add its own width and length.
+# A row of kit transistors, left to right with a gap between them. Each
+# segment is {stripe nets} {gate nets}, with a width and length of its own
+# after them if it differs from w and l. Source and drain nets leave on
+# Metal3 tracks, each placed as {side index} with side n or s. A gate net
+# takes a Metal1 bar on its side, then a Metal2 riser past the tracks, or
+# to its own track if it has one there. Tracks run past the row by extend
+# (one value or {left right}), or on the left to the x that ends gives for
+# the net. The result holds the track rectangles by net and the riser ends
+# under gate:net.
 proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {ends {}}} {
-    # a segment may carry its own width and length after its nets
     set sized {}
     set wmax $w
     foreach segment $segments {
@@ -177,7 +172,7 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
     set risers(n) 0
     set risers(s) 0
 
-    # track centres
+    # tracks
     set result [dict create]
     set depth(n) 0
     set depth(s) 0
@@ -265,11 +260,6 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
             }
         }
     }
-    set first [lindex [dict get [lindex $placed 0 0] stripes] 0]
-    set last [lindex [dict get [lindex $placed end 0] stripes] end]
-    dict set result span [list [expr {$first - 0.15}] [expr {$last + 0.15}]]
-    dict set result south [expr {$y - $half - 1.3 - ($depth(s) + $risers(s)) * 1.0 + 0.5}]
-    dict set result north [expr {$y + $half + 1.3 + ($depth(n) + $risers(n)) * 1.0 - 0.5}]
     return $result
 }
 

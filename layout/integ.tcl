@@ -10,8 +10,6 @@ set axis $::core::axis
 
 # Metal4 columns between C_H and the switches, one a net
 set nets {chp chn vgp vgn outp outn platep platen vref vssa vdda sh shb rs rsb pre preb}
-array unset columnx
-array unset heights
 set index 0
 foreach net $nets {
     set columnx($net) [expr {172.0 + 1.4 * $index}]

@@ -5,8 +5,6 @@ load isrc_n
 
 # Metal4 columns on the left, one a net
 set nets {vssa s1 xn chn dump vbn vcn snh snd vdda}
-array unset columnx
-array unset heights
 set index 0
 foreach net $nets {
     set columnx($net) [expr {-20.0 - 1.4 * $index}]

@@ -5,8 +5,6 @@ load isrc_p
 
 # Metal4 columns on the left, one a net
 set nets {vdda s1 xp chp dump vbp vcp sph spd vssa}
-array unset columnx
-array unset heights
 set index 0
 foreach net $nets {
     set columnx($net) [expr {-14.0 - 1.4 * $index}]

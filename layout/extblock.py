@@ -1,5 +1,4 @@
-# Copies SalBlock (28/0) onto EXTBlock (111/0) in place, for the rppd bodies
-# that Magic writes without EXTBlock. Run as: klayout -b -r extblock.py -rd gds=FILE
+# Adds EXTBlock (111/0) over SalBlock (28/0), which Magic leaves out of its rppd
 import klayout.db as db
 
 layout = db.Layout()

@@ -1,9 +1,4 @@
-# Folded-cascode OTA of the integrator core (cell ota)
-#
-# NMOS devices sit in the bottom row and PMOS devices in the top row, with a
-# channel of Metal4 tracks between them. Bottom-row terminals rise to their
-# track on Metal5, top-row terminals drop on Metal3, so the two never cross.
-# The P half is drawn left of the centre line and the N half mirrors it.
+# Integrator OTA (cell ota) from the kit's Magic device generators
 
 # Cell outline and floor plan
 set width 210.0
@@ -11,7 +6,7 @@ set height 64.0
 set centre [expr {$width / 2.0}]
 set rail 3.0
 set track_base 15.3
-set track_pitch 0.7
+set track_pitch 0.6
 set bottom_top 13.0
 set top_bottom 38.7
 
@@ -37,7 +32,7 @@ proc vwire {layer x y1 y2 {w 0.3}} {
 }
 
 proc via {level x y} {
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via$level [expr {$x - 0.11}] [expr {$y - 0.11}] [expr {$x + 0.11}] [expr {$y + 0.11}]
 }
 
 # Via stack between two metals (1 to 5). The pads are 0.5 um long so that they
@@ -64,29 +59,41 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Tap ring of contact type $type (psc or nsc) with 0.5 um bars
+# Tap ring, contacts along the middle of 0.5 um bars
 proc ring {type x1 y1 x2 y2} {
-    rect $type $x1 $y1 $x2 [expr {$y1 + 0.5}]
-    rect $type $x1 [expr {$y2 - 0.5}] $x2 $y2
-    rect $type $x1 $y1 [expr {$x1 + 0.5}] $y2
-    rect $type [expr {$x2 - 0.5}] $y1 $x2 $y2
+    set diffusion [expr {$type eq "psc" ? "psd" : "nsd"}]
+    foreach {layer inset} [list $diffusion 0 $type 0.1] {
+        set a [expr {$x1 + $inset}]
+        set b [expr {$x2 - $inset}]
+        set c [expr {$y1 + $inset}]
+        set d [expr {$y2 - $inset}]
+        set w [expr {0.5 - 2 * $inset}]
+        rect $layer $a $c $b [expr {$c + $w}]
+        rect $layer $a [expr {$d - $w}] $b $d
+        rect $layer $a $c [expr {$a + $w}] $d
+        rect $layer [expr {$b - $w}] $c $b $d
+    }
 }
 
 # Channel tracks: one Metal4 line per net, the two halves of a differential
-# pair sharing a line left and right of the centre
+# pair sharing a line left and right of the centre. The inputs and outputs run
+# the full width side by side, so vssa shields flank them and both lines of a
+# pair see the same neighbours.
 array set tracks {
-    vssa 0 vdda 1 ibias 2 vbn 3 vrn 4 xp 5 inp 6 inn 7 tail 8 vcm 9
-    rs 10 rsb 11 vcr 12 rq 13 rt 14 rs2 15 anc 16
-    foldp 17 foldn 17 srcp 18 srcn 18 gpp 19 gpn 19 gnp 20 gnn 20
-    tnp 21 tnn 21 dnp 22 dnn 22 tpp 23 tpn 23 dpp 24 dpn 24 app 25 apn 25
-    outn 26 outp 27 ctl 28 crpt 29 crnt 29 crpb 30 crnb 30
+    vssa 0 vdda 1 ibias 2 vbn 3 vrn 4 xp 5 rs 6 rsb 7 vcm 8 vcr 9
+    rq 10 rt 11 rs2 12 anc 13 tail 14 inp 16 inn 17
+    foldp 19 foldn 19 srcp 20 srcn 20 gpp 21 gpn 21 gnp 22 gnn 22
+    tnp 23 tnn 23 dnp 24 dnn 24 tpp 25 tpn 25 dpp 26 dpn 26 app 27 apn 27
+    outp 29 outn 30 ctl 32 crpt 33 crnt 33 crpb 34 crnb 34
 }
+set shields {15 18 28 31}
 
 proc track {net} {
     return [expr {$::track_base + $::tracks($net) * $::track_pitch}]
 }
 
-# Bottom-row terminals rise on Metal5, top-row ones drop on Metal3
+# Bottom-row terminals rise to their track on Metal5 and top-row terminals
+# drop on Metal3, so stubs from the two rows never meet in the channel.
 proc rise {x y from net} {
     stack $x $y $from 5
     set ty [track $net]
@@ -113,9 +120,8 @@ proc hook {row x y from net} {
     }
 }
 
-# MOS devices from the kit's generator. Rows align the gate side of every
-# device (bottom row at its top edge, top row at its bottom edge).
-proc mos {name type row x w l nf {flip 0} {gside -1} {y ""}} {
+# MOS device, gate side aligned with its row's channel edge
+proc mos {name type row x w l nf {flip 0} {gside -1} {y ""} {bars 1}} {
     if {$y eq ""} {
         set half [expr {$w / 2.0 + 0.37}]
         if {$row eq "bottom"} {
@@ -133,6 +139,20 @@ proc mos {name type row x w l nf {flip 0} {gside -1} {y ""}} {
     }
     identify $name
     set ::mosfet($name) [list $row $x $y $w $l $nf [expr {$flip ? -1 : 1}] $gside]
+
+    # Join the gate contacts on both sides, since a lone contact pad of a
+    # short gate is under the minimum Metal1 area. The bars stand 0.03 um
+    # proud of the contacts to keep 0.19 um from the stripe ends.
+    if {$bars} {
+        set g0 [expr {([stripe $name 0] + [stripe $name 1]) / 2.0}]
+        set g1 [expr {([stripe $name [expr {$nf - 1}]] + [stripe $name $nf]) / 2.0}]
+        set reach [expr {max(abs($g1 - $g0) / 2.0, 0.23)}]
+        set middle [expr {($g0 + $g1) / 2.0}]
+        foreach side {1 -1} {
+            hwire metal1 [expr {$middle - $reach}] [expr {$middle + $reach}] \
+                [expr {$y + $side * ($w / 2.0 + 0.25)}] 0.26
+        }
+    }
 }
 
 proc pitch {l} {
@@ -148,8 +168,8 @@ proc stripe {name k} {
     return [expr {$x + $sign * ($k - $nf / 2.0) * [pitch $l]}]
 }
 
-# Source and drain: a single finger is reached on its own stripe, several
-# fingers through a Metal2 strap over their stripes (drains on even stripes)
+# Source or drain: its own stripe, or a Metal2 strap over several (drains on
+# the even stripes)
 proc sd_point {name which {k ""}} {
     lassign $::mosfet($name) row x y w l nf
     if {$nf == 1} {
@@ -183,16 +203,15 @@ proc term {name which net {k ""}} {
     hook $row $x $y $from $net
 }
 
-# Gate: a Metal1 bar over the gate contacts on the channel side, run out to a
-# stack beside the device
+# Gate bar on the channel side, out to a stack beside the device
 proc gate_point {name} {
     lassign $::mosfet($name) row x y w l nf sign gside
-    set gy [expr {$y + ($row eq "bottom" ? 1 : -1) * ($w / 2.0 + 0.22)}]
+    set gy [expr {$y + ($row eq "bottom" ? 1 : -1) * ($w / 2.0 + 0.25)}]
     set outer [expr {$gside * $sign > 0 ? $nf : 0}]
     set gx [expr {[stripe $name $outer] + $gside * 0.55}]
     set g0 [expr {([stripe $name 0] + [stripe $name 1]) / 2.0}]
     set g1 [expr {([stripe $name [expr {$nf - 1}]] + [stripe $name $nf]) / 2.0}]
-    hwire metal1 [expr {min($g0, $g1, $gx)}] [expr {max($g0, $g1, $gx)}] $gy 0.2
+    hwire metal1 [expr {min($g0, $g1, $gx)}] [expr {max($g0, $g1, $gx)}] $gy 0.26
     return [list $gx $gy]
 }
 
@@ -213,7 +232,7 @@ proc gate {name net} {
     lappend ::span($net) $gx
 }
 
-# Source to the supply rail on Metal2 (bottom row to vssa, top row to vdda)
+# Source to the nearer supply rail
 proc rail {name} {
     lassign $::mosfet($name) row
     lassign [sd_point $name s] x y from
@@ -221,16 +240,14 @@ proc rail {name} {
         via 1 $x $y
     }
     if {$row eq "bottom"} {
-        vwire metal2 $x $y $::rail
+        vwire metal2 $x [expr {$y + 0.15}] $::rail
     } else {
-        vwire metal2 $x $y [expr {$::height - $::rail}]
+        vwire metal2 $x [expr {$y - 0.15}] [expr {$::height - $::rail}]
     }
 }
 
-# Place a list of devices outward from $cursor ($dir -1 left, +1 right)
+# Devices placed outward from the cursor, leftward for dir -1
 proc place_row {row dir cursor devices} {
-    set low $cursor
-    set high $cursor
     foreach {name type w l nf} $devices {
         set span [bbox_width $l $nf]
         set x [expr {$cursor + $dir * $span / 2.0}]
@@ -262,7 +279,7 @@ foreach {name y1} [list vssa 0 vdda [expr {$height - $rail}]] {
 # Signal pins on the left edge, each a Metal2 stub dropped from its track
 foreach name {inp inn outp outn vcm ibias rs rsb} {
     set y [track $name]
-    pin $name metal2 0 [expr {$y - 0.2}] 1.2 [expr {$y + 0.2}]
+    pin $name metal2 0 [expr {$y - 0.15}] 1.2 [expr {$y + 0.15}]
     stack 0.9 $y 2 4
     lappend span($name) 0.9
 }
@@ -270,10 +287,9 @@ foreach name {inp inn outp outn vcm ibias rs rsb} {
 # Bottom row: input pair in the centre, bias devices beside it
 set pair_pitch [pitch 1.0]
 set pair_w 6.4
-mos MIN nmos bottom $centre $pair_w 1.0 26
+mos MIN nmos bottom $centre $pair_w 1.0 26 0 -1 "" 0
 
-# From one group's outermost device to the next group's first: ring clearance,
-# bar, gap between rings, bar, clearance
+# Ring clearance, bar, gap, bar, clearance
 set ring_gap 3.4
 set half_pair [expr {[bbox_width 1.0 26] / 2.0 + 0.55}]
 set left [place_row bottom -1 [expr {$centre - $half_pair - $ring_gap}] {
@@ -387,9 +403,8 @@ set load_right [place_row top 1 [expr {$pmos_right + $ring_gap}] {
     MAN4N nmos 4.0 4.0 1
 }]
 
-# Guard rings: p+ on vssa around NMOS and resistors, n+ in an n-well on vdda
-# around PMOS. Bottom-row rings sit on the vssa rail; top-row PMOS rings reach
-# the vdda rail, and the top-row p+ rings drop to the vssa track.
+# Guard rings, p+ on vssa and n+ in n-well on vdda. The top row's p+ rings are
+# away from the vssa rail and reach it through the vssa track.
 set clear 0.7
 proc group_ring {type x1 x2 y1 y2} {
     set a [expr {min($x1, $x2) - $::clear - 0.5}]
@@ -397,7 +412,9 @@ proc group_ring {type x1 x2 y1 y2} {
     ring $type $a $y1 $b $y2
     if {$type eq "nsc"} {
         rect nwell [expr {$a - 0.3}] [expr {$y1 - 0.3}] [expr {$b + 0.3}] [expr {$y2 + 0.3}]
-        rect metal1 [expr {$a + 1.0}] $y2 [expr {$b - 1.0}] [expr {$::height - $::rail}]
+        rect metal1 [expr {$a + 1.0}] [expr {$y2 - 0.25}] [expr {$b - 1.0}] [expr {$::height - $::rail}]
+    } elseif {$y1 == $::rail} {
+        rect metal1 $a $y1 $b [expr {$y1 + 0.25}]
     }
     return [list $a $b]
 }
@@ -405,7 +422,7 @@ proc group_ring {type x1 x2 y1 y2} {
 set bottom_ring_top [expr {$bottom_top + 0.6 + 0.5}]
 set ring_low 37.3
 foreach {x1 x2} [list \
-    $side_left [expr {$bottom_left}] \
+    $side_left $bottom_left \
     [expr {$centre - $bottom_centre}] [expr {$centre - $half_pair - $ring_gap}] \
     [expr {$centre - $half_pair}] [expr {$centre + $half_pair}] \
     [expr {$centre + $half_pair + $ring_gap}] [expr {$centre + $bottom_centre}] \
@@ -416,7 +433,12 @@ foreach {x1 x2} [list \
 set vdda_ring_top [expr {$height - $rail - 1.2}]
 group_ring nsc $top_left $pmos_left $ring_low $vdda_ring_top
 group_ring nsc $top_right $pmos_right $ring_low $vdda_ring_top
-group_ring nsc [expr {$centre - $half_tail - $ring_gap}] [expr {$centre - $top_centre}] $ring_low $vdda_ring_top
+set bias_ring [group_ring nsc [expr {$centre - $half_tail - $ring_gap}] [expr {$centre - $top_centre}] \
+    $ring_low $vdda_ring_top]
+
+# The PMOS bias well and the P half's well share one n-well across the gap
+rect nwell [expr {$top_left - 1.5}] [expr {$ring_low - 0.3}] [expr {[lindex $bias_ring 0] + 0.3}] \
+    [expr {$vdda_ring_top + 0.3}]
 set tail_ring [group_ring psc [expr {$centre - $half_tail}] [expr {$centre + $half_tail}] \
     $ring_low [expr {$tail_high + $tail_w / 2.0 + 0.37 + 1.2}]]
 set res_ring [group_ring psc [expr {$res_x0 - 0.45}] $right $ring_low \
@@ -425,27 +447,34 @@ set load_ring_left [group_ring psc [expr {$pmos_left - $ring_gap}] $load_left $r
     [expr {$top_bottom + 4.74 + 1.2}]]
 set load_ring_right [group_ring psc [expr {$pmos_right + $ring_gap}] $load_right $ring_low \
     [expr {$top_bottom + 4.74 + 1.2}]]
-foreach span_x [list $tail_ring $res_ring $load_ring_left $load_ring_right] {
-    drop [expr {[lindex $span_x 0] + 0.25}] [expr {$ring_low + 0.25}] 1 vssa
+foreach extent [list $tail_ring $res_ring $load_ring_left $load_ring_right] {
+    drop [expr {[lindex $extent 0] + 0.25}] [expr {$ring_low + 0.25}] 1 vssa
 }
 
-# Supply tracks tied to the rails at both ends
+# Supply tracks and shields to the rails
 foreach x [list 1.5 [expr {$width - 1.5}]] {
     stack $x 1.5 2 5
-    vwire metal5 $x 1.5 [expr {[track vssa] + 0.25}]
+    set shield_top [expr {$track_base + [lindex $shields end] * $track_pitch}]
+    vwire metal5 $x 1.5 [expr {$shield_top + 0.25}]
     via 4 $x [track vssa]
     lappend span(vssa) $x
+    foreach index $shields {
+        via 4 $x [expr {$track_base + $index * $track_pitch}]
+    }
+}
+foreach index $shields {
+    hwire metal4 1.25 [expr {$width - 1.25}] [expr {$track_base + $index * $track_pitch}]
 }
 foreach x [list 2.5 [expr {$width - 2.5}]] {
     stack $x [expr {$height - 1.5}] 2 3
-    vwire metal3 $x [track vdda] [expr {$height - 1.5}]
+    vwire metal3 $x [expr {[track vdda] - 0.25}] [expr {$height - 1.5}]
     via 3 $x [track vdda]
     lappend span(vdda) $x
 }
 
-# Input pair: drains on the even stripes in the order A B B A A B B A A B B A
-# around a common source, one dummy finger at each end with every terminal on
-# tail so that it drops out of the comparison
+# Input pair in one 26-finger device: drains in the order A B B A A B B A A B
+# B A, so both halves share a centroid. Every terminal of the two end dummies
+# is on tail, which makes LVS drop them.
 set pair_y [lindex $mosfet(MIN) 2]
 set pair_top [expr {$pair_y + $pair_w / 2.0 + 0.22}]
 set pair_bottom [expr {$pair_y - $pair_w / 2.0 - 0.22}]
@@ -473,11 +502,11 @@ foreach half {a b} {
     set xs [lsort -real $drains($half)]
     hwire metal2 [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] $drain_y($half)
 }
-foreach x $gates(a) {
-    via 1 $x $pair_top
-}
-foreach x $gates(b) {
-    via 1 $x $pair_bottom
+foreach {half y} [list a $pair_top b $pair_bottom] {
+    foreach x $gates($half) {
+        rect metal1 [expr {$x - 0.44}] [expr {$y - 0.12}] [expr {$x + 0.44}] [expr {$y + 0.12}]
+        via 1 $x $y
+    }
 }
 set inp_x [expr {[stripe MIN 26] + 0.55}]
 set inn_x [expr {[stripe MIN 0] - 0.55}]
@@ -493,6 +522,7 @@ foreach {finger k y dy} [list 0 0 $pair_top -1 25 26 $pair_bottom 1] {
     set gx [expr {([stripe MIN $finger] + [stripe MIN [expr {$finger + 1}]]) / 2.0}]
     set sx [stripe MIN $k]
     set sy [expr {$y + $dy * 0.52}]
+    rect metal1 [expr {$gx - 0.44}] [expr {$y - 0.12}] [expr {$gx + 0.44}] [expr {$y + 0.12}]
     via 1 $gx $y
     via 1 $sx $sy
     rect metal2 [expr {min($gx, $sx) - 0.15}] [expr {min($y, $sy) - 0.15}] \
@@ -502,7 +532,7 @@ rise [stripe MIN 13] $pair_y 2 tail
 rise [stripe MIN 10] $drain_y(a) 2 foldp
 rise [stripe MIN 14] $drain_y(b) 2 foldn
 
-# Tail halves: sources to their ring, the lower half's drain strap on top
+# Tail halves, sources to their ring
 set tail_ring_top [expr {$tail_high + $tail_w / 2.0 + 0.37 + 1.2}]
 foreach {name ring_y} [list MTAIL1 [expr {$ring_low + 0.25}] MTAIL2 [expr {$tail_ring_top - 0.25}]] {
     lassign [sd_point $name s] x y
@@ -515,7 +545,7 @@ term MTAIL2 d tail 4
 gate MTAIL1 vbn
 gate MTAIL2 vbn
 
-# Resistor strings: series links on Metal2 between neighbouring heads
+# Resistor strings
 proc head {name end} {
     lassign $::resistor($name) x low high
     return [list $x [expr {$end eq "top" ? $high : $low}]]
@@ -539,19 +569,19 @@ vwire metal2 $x $y [expr {$ring_low + 0.1}]
 lassign [head RBP1 top] x y
 vwire metal2 $x $y [expr {$height - $rail}]
 
-# CMFB capacitors over the PMOS groups: the bottom plate (Metal5) and the top
-# plate (TopMetal1, brought down through TopVia1) each reach their track on Metal5
-proc capacitor {name x size top bottom} {
+# CMFB capacitors over the top row's centre (CRP CSP | CSN CRN), each plate
+# down to its track on Metal5
+proc capacitor {name x size top bottom {dir 1}} {
     set y [expr {$::top_bottom + 0.8 + $size / 2.0 + 0.6}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     identify X$name
     set edge [expr {$y - $size / 2.0 - 0.6}]
-    set bx [expr {$x - $size / 2.0}]
+    set bx [expr {$x - $dir * $size / 2.0}]
     vwire metal5 $bx $edge [expr {[track $bottom] - 0.25}] 0.6
     via 4 $bx [track $bottom]
     lappend ::span($bottom) $bx
-    set tx [expr {$x + 1.0}]
+    set tx [expr {$x + $dir * 1.0}]
     set ty [expr {$edge - 1.5}]
     rect metal6 [expr {$tx - 0.9}] [expr {$ty - 0.9}] [expr {$tx + 0.9}] $y
     rect via5 [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
@@ -559,13 +589,14 @@ proc capacitor {name x size top bottom} {
     via 4 $tx [track $top]
     lappend ::span($top) $tx
 }
-set cap_left [expr {($top_left + $pmos_left) / 2.0}]
-capacitor CRP [expr {$cap_left - 8.0}] 11.5 crpt crpb
-capacitor CSP [expr {$cap_left + 8.0}] 8.15 outp ctl
-capacitor CRN [expr {$width - $cap_left + 8.0}] 11.5 crnt crnb
-capacitor CSN [expr {$width - $cap_left - 8.0}] 8.15 outn ctl
+set sense_x [expr {$centre - 0.5 - 4.675}]
+set reset_x [expr {$sense_x - 4.675 - 1.0 - 6.35}]
+capacitor CRP $reset_x 11.5 crpt crpb
+capacitor CSP $sense_x 8.15 outp ctl
+capacitor CSN [expr {$width - $sense_x}] 8.15 outn ctl -1
+capacitor CRN [expr {$width - $reset_x}] 11.5 crnt crnb -1
 
-# Bias
+# Bias branches
 gate MPB0 ibias
 term MPB0 d ibias
 rail MPB0
@@ -606,66 +637,66 @@ term MA d anc
 term MA s vcr
 
 # Both halves of the folded cascode and its boosters
-foreach {s out fold src gp gn tn dn tp dp ap crt crb} {
+foreach {side out fold src gp gn tn dn tp dp ap crt crb} {
     P outp foldp srcp gpp gnp tnp dnp tpp dpp app crpt crpb
     N outn foldn srcn gpn gnn tnn dnn tpn dpn apn crnt crnb
 } {
-    gate MP1$s ibias
-    term MP1$s d $fold
-    rail MP1$s
-    gate MP2$s $gp
-    term MP2$s d $out
-    term MP2$s s $fold
-    gate MN2$s $gn
-    term MN2$s d $out
-    term MN2$s s $src
-    gate MN3$s ctl
-    term MN3$s d $src
-    rail MN3$s
+    gate MP1$side ibias
+    term MP1$side d $fold
+    rail MP1$side
+    gate MP2$side $gp
+    term MP2$side d $out
+    term MP2$side s $fold
+    gate MN2$side $gn
+    term MN2$side d $out
+    term MN2$side s $src
+    gate MN3$side ctl
+    term MN3$side d $src
+    rail MN3$side
 
     # NMOS cascode booster
-    gate MANT$s ibias
-    term MANT$s d $tn
-    rail MANT$s
-    gate MAN1$s $src
-    term MAN1$s d $gn
-    term MAN1$s s $tn
-    gate MAN2$s vrn
-    term MAN2$s d $dn
-    term MAN2$s s $tn
-    gate MAN3$s $dn
-    term MAN3$s d $dn
-    term MAN3$s s vssa
-    gate MAN4$s $dn
-    term MAN4$s d $gn
-    term MAN4$s s vssa
+    gate MANT$side ibias
+    term MANT$side d $tn
+    rail MANT$side
+    gate MAN1$side $src
+    term MAN1$side d $gn
+    term MAN1$side s $tn
+    gate MAN2$side vrn
+    term MAN2$side d $dn
+    term MAN2$side s $tn
+    gate MAN3$side $dn
+    term MAN3$side d $dn
+    term MAN3$side s vssa
+    gate MAN4$side $dn
+    term MAN4$side d $gn
+    term MAN4$side s vssa
 
     # PMOS cascode booster
-    gate MAPT$s vbn
-    term MAPT$s d $tp
-    rail MAPT$s
-    gate MAP1$s $fold
-    term MAP1$s d $ap
-    term MAP1$s s $tp
-    gate MAP2$s xp
-    term MAP2$s d $dp
-    term MAP2$s s $tp
-    gate MAP3$s $dp
-    term MAP3$s d $dp
-    rail MAP3$s
-    gate MAP4$s $dp
-    term MAP4$s d $ap
-    rail MAP4$s
-    gate MAPS$s $ap
-    term MAPS$s d vdda
-    term MAPS$s s $gp
-    gate MAPI$s vbn
-    term MAPI$s d $gp
-    rail MAPI$s
+    gate MAPT$side vbn
+    term MAPT$side d $tp
+    rail MAPT$side
+    gate MAP1$side $fold
+    term MAP1$side d $ap
+    term MAP1$side s $tp
+    gate MAP2$side xp
+    term MAP2$side d $dp
+    term MAP2$side s $tp
+    gate MAP3$side $dp
+    term MAP3$side d $dp
+    rail MAP3$side
+    gate MAP4$side $dp
+    term MAP4$side d $ap
+    rail MAP4$side
+    gate MAPS$side $ap
+    term MAPS$side d vdda
+    term MAPS$side s $gp
+    gate MAPI$side vbn
+    term MAPI$side d $gp
+    rail MAPI$side
 }
 
 # CMFB switches
-foreach {out crt crb nmos_out pmos_out nmos_vcm pmos_vcm cap bottom} {
+foreach {out crt crb nmos_out pmos_out nmos_vcm pmos_vcm to_ctl to_vcr} {
     outp crpt crpb MSOPN MSOPP MSVPN MSVPP MSCP MSBP
     outn crnt crnb MSONN MSONP MSVNN MSVNP MSCN MSBN
 } {
@@ -681,15 +712,20 @@ foreach {out crt crb nmos_out pmos_out nmos_vcm pmos_vcm cap bottom} {
     gate $pmos_vcm rsb
     term $pmos_vcm d vcm
     term $pmos_vcm s $crt
-    gate $cap rsb
-    term $cap d $crb
-    term $cap s ctl
-    gate $bottom rs
-    term $bottom d vcr
-    term $bottom s $crb
+    gate $to_ctl rsb
+    term $to_ctl d $crb
+    term $to_ctl s ctl
+    gate $to_vcr rs
+    term $to_vcr d vcr
+    term $to_vcr s $crb
 }
 
-# Tracks, each from its leftmost to its rightmost tap
+# Tracks. Both lines of the input and of the output pair run over the same
+# extent, so that they load the two sides alike.
+foreach {one other} {inp inn outp outn} {
+    set span($one) [concat $span($one) $span($other)]
+    set span($other) $span($one)
+}
 foreach net [array names span] {
     set xs [lsort -real $span($net)]
     hwire metal4 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] [track $net]

@@ -76,7 +76,7 @@ foreach {pin net} {inp vgp inn vgn outp outp outn outn vcm vcm ibias iota rs rs 
     lassign $otapin($pin) x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0 + $otay}]
     set x [expr {203.5 - 1.0 * $index}]
-    core::hwire 2 $x [expr {$otax + ($x1 + $x2) / 2.0}] $y 0.4
+    core::hwire 2 $x [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
     core::dot 2 4 $x $y 0.4
     core::vwire 4 $x $y [expr {$liney($net) + 0.3}] 0.4
     core::dot 3 4 $x $liney($net) 0.4

@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sar_logic.sv
 
 .PHONY: all netlists rtl check test signoff q2 crossings clean
-all: netlists rtl build/tac_core.spice build/layout/tac_core.gds
+all: netlists rtl build/tac_core.spice build/tac_core_drawn.spice build/layout/tac_core.gds
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,10 @@ build/layout/tac_core.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tac_core.tcl >build/layout/magic.log 2>&1
 	@test -s $@ || { cat build/layout/magic.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# The drawn core has real wires, so its LVS netlist leaves out the estimated loads
+build/tac_core_drawn.spice: build/tac_core.spice
+	grep -v cparasitic $< > $@
 
 rtl: build/rtl/sar_logic.vvp
 

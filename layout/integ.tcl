@@ -8,8 +8,9 @@ load integ
 set ::core::axis 51.0
 set axis $::core::axis
 
-# Metal4 columns between C_H and the switches, one a net
-set nets {chp chn vgp vgn outp outn platep platen vref vssa vdda sh shb rs rsb pre preb}
+# Metal4 columns between C_H and the switches, one a net, the positive
+# half on the left and the negative half on the right
+set nets {chp vgp outp platep vref vssa sh shb rs rsb pre preb vdda platen outn vgn chn}
 set index 0
 foreach net $nets {
     set columnx($net) [expr {172.0 + 1.4 * $index}]
@@ -108,7 +109,7 @@ set heights(vgp) {}
 foreach half {p n} pattern {{0 3 4 7} {1 2 5 6}} {
     set sign [expr {$half eq "p" ? 1 : -1}]
     set outbar [core::mirror 22.7 $half]
-    set platebar [core::mirror 21.5 $half]
+    set platebar [core::mirror 20.9 $half]
     set gatebar [core::mirror 18.5 $half]
     set edge [core::mirror [expr {$bottom + 2.0}] $half]
     set far [core::mirror [expr {$bottom + 5.0 * $small + 1.0}] $half]
@@ -116,15 +117,15 @@ foreach half {p n} pattern {{0 3 4 7} {1 2 5 6}} {
         set xc [expr {$left + $small * ($active + 1)}]
         set outx [expr {$xc - 1.6}]
         set platex [expr {$xc + 1.6}]
-        core::vwire 4 $outx [expr {$outbar - $sign * 0.4}] $far 1.4
-        core::vwire 4 $platex [expr {$platebar - $sign * 0.4}] $far 1.4
+        core::vwire 4 $outx [expr {$outbar - $sign * 0.4}] $far 0.8
+        core::vwire 4 $platex [expr {$platebar - $sign * 0.4}] $far 0.8
         core::dot 3 4 $outx $outbar 0.6
         core::dot 3 4 $platex $platebar 0.6
         core::vwire 7 $xc [expr {$gatebar - $sign * 1.5}] $far 4.0
         for {set row 1} {$row <= 5} {incr row} {
             set y [expr {$bottom + $small * $row}]
             set x [expr {[info exists pre($half,$active,[expr {$row - 1}])] ? $platex : $outx}]
-            core::fill via4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            core::fill via4 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
             core::fill via6 [expr {$xc - 1.95}] [expr {$y - 1.95}] [expr {$xc + 1.95}] [expr {$y + 1.95}]
         }
     }

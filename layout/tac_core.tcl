@@ -43,7 +43,7 @@ foreach cell [concat $cells ota] {
 
 # channel lines, one a net, the supplies wider
 set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}
-set order {vssa vdda sph spd snh snd chp chn vgp vgn outp outn rs rsb vref sh shb pre preb
+set order {vssa vdda sph spd snh snd chp chn vref sh shb pre preb
            wph wpd wnh wnd vswp vswn vbp vcp vbn vcn vcm iota}
 set y 198.0
 foreach net $order {
@@ -58,7 +58,7 @@ foreach net $order {
 # every subcell pin straight up to its line
 foreach key [array names core::pins] {
     lassign [split $key ,] cell net
-    if {$cell ni $cells} continue
+    if {$cell ni $cells || $net ni $order} continue
     lassign $origin($cell) dx dy
     foreach rect $core::pins($key) {
         lassign $rect level x1 y1 x2 y2
@@ -69,13 +69,32 @@ foreach key [array names core::pins] {
     }
 }
 
-# OTA signal pins west on Metal2, then up on Metal4 at staggered x
+# The integrator columns of the OTA nets rise to the OTA pins and meet
+# them on Metal3, to keep these nodes short. The outputs and reset phases
+# are labelled there.
 lassign $origin(ota) otax otay
-set index 0
-foreach {pin net} {inp vgp inn vgn outp outp outn outn vcm vcm ibias iota rs rs rsb rsb} {
+lassign $origin(integ) integx integy
+foreach {pin net} {inp vgp inn vgn outp outp outn outn rs rs rsb rsb} {
     lassign $otapin($pin) x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0 + $otay}]
-    set x [expr {203.5 - 1.0 * $index}]
+    lassign [lindex $core::pins(integ,$net) 0] level cx1 cy1 cx2 cy2
+    set x [expr {($cx1 + $cx2) / 2.0 + $integx}]
+    core::vwire 4 $x [expr {$cy2 + $integy}] [expr {$y + 0.3}] 0.6
+    core::dot 3 4 $x $y 0.4
+    core::hwire 3 $x [expr {$otax - 0.4}] $y 0.3
+    core::dot 2 3 [expr {$otax - 0.4}] $y 0.3
+    core::hwire 2 [expr {$otax - 0.4}] [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
+    if {$net in $ports} {
+        core::pin tac_core $net 3 [expr {$x + 0.5}] [expr {$y - 0.15}] [expr {$x + 1.5}] [expr {$y + 0.15}]
+    }
+}
+
+# The OTA bias pins west on Metal2, then up on Metal4 to the channel
+set index 0
+foreach {pin net} {vcm vcm ibias iota} {
+    lassign $otapin($pin) x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0 + $otay}]
+    set x [expr {203.0 - 1.0 * $index}]
     core::hwire 2 $x [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
     core::dot 2 4 $x $y 0.4
     core::vwire 4 $x $y [expr {$liney($net) + 0.3}] 0.4

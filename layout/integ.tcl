@@ -9,8 +9,9 @@ set ::core::axis 51.0
 set axis $::core::axis
 
 # Metal4 columns between C_H and the switches, one a net, the positive
-# half on the left and the negative half on the right
-set nets {chp vgp outp platep vref vssa sh shb rs rsb pre preb vdda platen outn vgn chn}
+# half on the left and the negative half on the right, and a supply
+# between each C_H net and its summing node
+set nets {chp vssa vgp outp platep vref sh shb rs rsb pre preb platen outn vgn vdda chn}
 set index 0
 foreach net $nets {
     set columnx($net) [expr {172.0 + 1.4 * $index}]
@@ -44,30 +45,41 @@ foreach y {12.75 89.25} {
     }
 }
 
-# active units A B B A below the axis and B A A B above, on TopMetal2 strips:
-# chp on the upper strip of each row, chn on the lower one
-foreach row {1 2} pattern {{chp chn chn chp} {chn chp chp chn}} {
-    set yc [expr {12.75 + $pitch * $row}]
-    set strip(chp,$row) [list [expr {$yc + 2.0}] [expr {$yc + 9.0}]]
-    set strip(chn,$row) [list [expr {$yc - 9.0}] [expr {$yc - 2.0}]]
+# Active units A B B A below the axis and B A A B above. Each unit has a
+# TopMetal2 strip of its own running out over the dummy row to two bars,
+# so no strip passes over a unit of the other net. Below the array the chp
+# bar is on TopMetal1 and the chn bar further out on TopMetal2; above it
+# the nets swap.
+foreach half {p n} pattern {{chp chn chn chp} {chn chp chp chn}} {
+    set sign [expr {$half eq "p" ? 1 : -1}]
+    set yc [core::mirror 38.25 $half]
+    set inner [expr {$half eq "p" ? "chp" : "chn"}]
+    set innery [core::mirror -3.5 $half]
+    set outery [core::mirror -9.0 $half]
     foreach net $pattern column {1 2 3 4} {
         set xc [expr {12.75 + $pitch * $column}]
-        lassign $strip($net,$row) y1 y2
-        core::fill via6 [expr {$xc - 3.0}] [expr {$y1 + 0.5}] [expr {$xc + 3.0}] [expr {$y2 - 0.5}]
+        core::fill via6 [expr {$xc - 1.5}] [expr {$yc - 3.0}] [expr {$xc + 1.5}] [expr {$yc + 3.0}]
+        if {$net eq $inner} {
+            core::vwire 7 $xc [expr {$yc + $sign * 3.5}] [expr {$innery + $sign * 1.5}] 4.0
+            core::via 6 [expr {$xc - 2.0}] [expr {$innery - 1.5}] [expr {$xc + 2.0}] [expr {$innery + 1.5}]
+        } else {
+            core::vwire 7 $xc [expr {$yc + $sign * 3.5}] [expr {$outery - $sign * 2.0}] 4.0
+        }
     }
-    lassign $strip(chp,$row) y1 y2
-    core::fill metal7 26.0 $y1 160.0 $y2
-    core::via 6 156.0 $y1 160.0 $y2
-    lassign $strip(chn,$row) y1 y2
-    core::fill metal7 26.0 $y1 168.0 $y2
+    core::hwire 6 36.25 [expr {$half eq "p" ? 160.0 : 168.0}] $innery 3.0
+    core::hwire 7 36.25 [expr {$half eq "p" ? 168.0 : 160.0}] $outery 4.0
 }
 
-# chp down the TopMetal1 bar, chn up the TopMetal2 bar, both to Metal3
-core::fill metal6 156.0 8.0 160.0 [expr {12.75 + $pitch * 2 + 9.0}]
+# chp rises on a TopMetal1 bar and turns to TopMetal2 to pass the upper
+# chn bar; chn has a TopMetal2 bar all the way. Both drop to Metal3.
+core::vwire 6 158.0 -5.0 100.0 4.0
+core::via 6 156.0 96.0 160.0 100.0
+core::vwire 7 158.0 96.0 [core::mirror -9.0 n] 4.0
 core::stack 3 6 156.0 8.0 160.0 12.0
 core::hwire 3 156.0 $columnx(chp) 10.0 0.6
 lappend heights(chp) 10.0
-core::fill metal7 164.0 [expr {12.75 + $pitch - 9.0}] 168.0 94.0
+core::vwire 7 166.0 -11.0 [core::mirror -3.5 n] 4.0
+core::via 6 164.0 [core::mirror -2.0 n] 168.0 [core::mirror -5.0 n]
 core::stack 3 7 164.0 90.0 168.0 94.0
 core::hwire 3 164.0 $columnx(chn) 92.0 0.6
 lappend heights(chn) 92.0

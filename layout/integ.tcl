@@ -75,11 +75,17 @@ foreach half {p n} pattern {{chp chn chn chp} {chn chp chp chn}} {
 core::vwire 6 158.0 -5.0 100.0 4.0
 core::via 6 156.0 96.0 160.0 100.0
 core::vwire 7 158.0 96.0 [core::mirror -9.0 n] 4.0
+core::vwire 7 158.0 100.0 118.0 4.0
+core::stack 4 7 156.0 114.0 160.0 118.0
+core::pin integ chp 4 157.7 117.0 158.3 118.0
 core::stack 3 6 156.0 8.0 160.0 12.0
 core::hwire 3 156.0 $columnx(chp) 10.0 0.6
 lappend heights(chp) 10.0
 core::vwire 7 166.0 -11.0 [core::mirror -3.5 n] 4.0
 core::via 6 164.0 [core::mirror -2.0 n] 168.0 [core::mirror -5.0 n]
+core::vwire 7 166.0 100.0 118.0 4.0
+core::stack 4 7 164.0 114.0 168.0 118.0
+core::pin integ chn 4 165.7 117.0 166.3 118.0
 core::stack 3 7 164.0 90.0 168.0 94.0
 core::hwire 3 164.0 $columnx(chn) 92.0 0.6
 lappend heights(chn) 92.0
@@ -116,14 +122,14 @@ foreach place $precharge {
     set pre(n,$column,$row) 1
 }
 
-# positive side bars below the array, negative side above
-set heights(vgp) {}
+# Positive side bars below the array, negative side above. The outputs
+# and summing nodes leave on the right edge next to the axis, so the two
+# halves see the same wiring.
 foreach half {p n} pattern {{0 3 4 7} {1 2 5 6}} {
     set sign [expr {$half eq "p" ? 1 : -1}]
     set outbar [core::mirror 22.7 $half]
     set platebar [core::mirror 20.9 $half]
     set gatebar [core::mirror 18.5 $half]
-    set edge [core::mirror [expr {$bottom + 2.0}] $half]
     set far [core::mirror [expr {$bottom + 5.0 * $small + 1.0}] $half]
     foreach active $pattern {
         set xc [expr {$left + $small * ($active + 1)}]
@@ -142,15 +148,29 @@ foreach half {p n} pattern {{0 3 4 7} {1 2 5 6}} {
         }
     }
     set right [expr {$left + $small * 8 + 2.5}]
-    foreach net [list out$half plate$half] y [list $outbar $platebar] {
-        core::hwire 3 $columnx($net) $right $y 0.8
-        lappend heights($net) $y
-    }
+    core::hwire 3 $columnx(plate$half) $right $platebar 0.8
+    lappend heights(plate$half) $platebar
+    core::hwire 3 $columnx(out$half) 305.3 $outbar 0.8
+    lappend heights(out$half) $outbar
+
     # top plates: a TopMetal2 bar, then down to Metal3 left of the array
-    core::fill metal7 218.0 [expr {$gatebar - 1.5}] $right [expr {$gatebar + 1.5}]
+    core::fill metal7 218.0 [expr {$gatebar - 1.5}] 302.0 [expr {$gatebar + 1.5}]
     core::stack 3 7 218.0 [expr {$gatebar - 1.5}] 221.0 [expr {$gatebar + 1.5}]
     core::hwire 3 $columnx(vg$half) 218.0 $gatebar 0.6
     lappend heights(vg$half) $gatebar
+
+    # right edge pins
+    set outy [core::mirror 41.0 $half]
+    set gatey [core::mirror 47.0 $half]
+    core::vwire 4 305.0 $outbar $outy 0.6
+    core::dot 3 4 305.0 $outbar 0.6
+    core::dot 3 4 305.0 $outy 0.6
+    core::hwire 3 305.0 308.0 $outy 0.6
+    core::pin integ out$half 3 307.0 [expr {$outy - 0.3}] 308.0 [expr {$outy + 0.3}]
+    core::vwire 7 301.0 $gatebar $gatey 2.0
+    core::stack 3 7 300.0 [expr {$gatey - 1.0}] 302.0 [expr {$gatey + 1.0}]
+    core::hwire 3 302.0 308.0 $gatey 0.6
+    core::pin integ vg$half 3 307.0 [expr {$gatey - 0.3}] 308.0 [expr {$gatey + 0.3}]
 }
 
 # dummies: Metal5 and TopMetal1 frames, tied together and to vssa
@@ -204,11 +224,11 @@ foreach half {p n} {
 }
 core::collect $rows columnx heights
 
-# every column up to the top edge, labelled there
+# the columns of common nets up to the top edge, labelled there
 set top 118.0
 foreach net $nets {
     lassign [core::column $columnx($net) $heights($net)] low high
-    if {$net in {platep platen}} continue
+    if {$net in {chp chn vgp vgn outp outn platep platen}} continue
     core::vwire 4 $columnx($net) $high $top 0.6
     core::pin integ $net 4 [expr {$columnx($net) - 0.3}] [expr {$top - 1.0}] \
         [expr {$columnx($net) + 0.3}] $top

@@ -32,9 +32,13 @@ cellname create tac_core
 load tac_core
 
 # Placement: the integrator at the origin, the drivers and current
-# sources above its C_H array, and a channel of Metal3 lines above them
-array set origin {integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130}
-                  ota {205 128}}
+# sources above its C_H array, a channel of Metal3 lines above them, and
+# the OTA right of the integrator with its inputs level with the axis
+lassign $otapin(inp) x1 y1 x2 y2
+lassign $otapin(inn) x1 low x2 high
+set otay [core::snap [expr {$core::axis - ($y1 + $y2 + $low + $high) / 4.0}]]
+array set origin [list integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130} \
+                  ota [list 318 $otay]]
 foreach cell [concat $cells ota] {
     lassign $origin($cell) x y
     core::area $x $y $x $y
@@ -43,7 +47,7 @@ foreach cell [concat $cells ota] {
 
 # channel lines, one a net, the supplies wider
 set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}
-set order {vssa vdda sph spd snh snd chp chn vref sh shb pre preb
+set order {vssa vdda sph spd snh snd chp chn vref sh shb pre preb rs rsb
            wph wpd wnh wnd vswp vswn vbp vcp vbn vcn vcm iota}
 set y 198.0
 foreach net $order {
@@ -69,42 +73,43 @@ foreach key [array names core::pins] {
     }
 }
 
-# The integrator columns of the OTA nets rise to the OTA pins and meet
-# them on Metal3, to keep these nodes short. The outputs and reset phases
-# are labelled there.
+# The outputs and summing nodes go from the integrator's right edge to
+# the OTA on Metal3, each with one Metal4 jog, the outputs labelled there
 lassign $origin(ota) otax otay
 lassign $origin(integ) integx integy
-foreach {pin net} {inp vgp inn vgn outp outp outn outn rs rs rsb rsb} {
+set jog 309.5
+foreach {pin net} {outp outp inp vgp inn vgn outn outn} {
     lassign $otapin($pin) x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0 + $otay}]
     lassign [lindex $core::pins(integ,$net) 0] level cx1 cy1 cx2 cy2
-    set x [expr {($cx1 + $cx2) / 2.0 + $integx}]
-    core::vwire 4 $x [expr {$cy2 + $integy}] [expr {$y + 0.3}] 0.6
-    core::dot 3 4 $x $y 0.4
-    core::hwire 3 $x [expr {$otax - 0.4}] $y 0.3
+    set from [expr {($cy1 + $cy2) / 2.0 + $integy}]
+    core::hwire 3 [expr {$cx1 + $integx}] $jog $from 0.6
+    core::dot 3 4 $jog $from 0.4
+    core::vwire 4 $jog $from $y 0.4
+    core::dot 3 4 $jog $y 0.4
+    core::hwire 3 $jog [expr {$otax - 0.4}] $y 0.3
     core::dot 2 3 [expr {$otax - 0.4}] $y 0.3
     core::hwire 2 [expr {$otax - 0.4}] [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
     if {$net in $ports} {
-        core::pin tac_core $net 3 [expr {$x + 0.5}] [expr {$y - 0.15}] [expr {$x + 1.5}] [expr {$y + 0.15}]
+        core::pin tac_core $net 3 [expr {$jog + 0.5}] [expr {$y - 0.15}] [expr {$jog + 1.5}] [expr {$y + 0.15}]
     }
+    set jog [expr {$jog + 1.0}]
 }
 
-# The OTA bias pins west on Metal2, then up on Metal4 to the channel
-set index 0
-foreach {pin net} {vcm vcm ibias iota} {
+# The reset phases and bias pins west on Metal2, then up on Metal4 to the channel
+foreach {pin net} {rs rs rsb rsb vcm vcm ibias iota} {
     lassign $otapin($pin) x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0 + $otay}]
-    set x [expr {203.0 - 1.0 * $index}]
-    core::hwire 2 $x [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
-    core::dot 2 4 $x $y 0.4
-    core::vwire 4 $x $y [expr {$liney($net) + 0.3}] 0.4
-    core::dot 3 4 $x $liney($net) 0.4
-    lappend reach($net) $x
-    incr index
+    core::hwire 2 $jog [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
+    core::dot 2 4 $jog $y 0.4
+    core::vwire 4 $jog $y [expr {$liney($net) + 0.3}] 0.4
+    core::dot 3 4 $jog $liney($net) 0.4
+    lappend reach($net) $jog
+    set jog [expr {$jog + 1.0}]
 }
 
 # OTA rails out past its right edge and up
-foreach net {vssa vdda} x {417.0 420.0} {
+foreach net {vssa vdda} x [list [expr {$otax + 215.0}] [expr {$otax + 212.0}]] {
     lassign $otapin($net) x1 y1 x2 y2
     set y1 [expr {$y1 + $otay}]
     set y2 [expr {$y2 + $otay}]

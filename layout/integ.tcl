@@ -71,19 +71,19 @@ foreach half {p n} pattern {{chp chn chn chp} {chn chp chp chn}} {
 }
 
 # chp rises on a TopMetal1 bar and turns to TopMetal2 to pass the upper
-# chn bar; chn has a TopMetal2 bar all the way. Both drop to Metal3.
+# chn bar, chn rises on TopMetal2 all the way. Both drop to Metal3 for the
+# switches and have their pins at the top edge.
 core::vwire 6 158.0 -5.0 100.0 4.0
 core::via 6 156.0 96.0 160.0 100.0
-core::vwire 7 158.0 96.0 [core::mirror -9.0 n] 4.0
-core::vwire 7 158.0 100.0 118.0 4.0
+core::vwire 7 158.0 96.0 118.0 4.0
 core::stack 4 7 156.0 114.0 160.0 118.0
 core::pin integ chp 4 157.7 117.0 158.3 118.0
 core::stack 3 6 156.0 8.0 160.0 12.0
 core::hwire 3 156.0 $columnx(chp) 10.0 0.6
 lappend heights(chp) 10.0
-core::vwire 7 166.0 -11.0 [core::mirror -3.5 n] 4.0
+
+core::vwire 7 166.0 -11.0 118.0 4.0
 core::via 6 164.0 [core::mirror -2.0 n] 168.0 [core::mirror -5.0 n]
-core::vwire 7 166.0 100.0 118.0 4.0
 core::stack 4 7 164.0 114.0 168.0 118.0
 core::pin integ chn 4 165.7 117.0 166.3 118.0
 core::stack 3 7 164.0 90.0 168.0 94.0
@@ -192,7 +192,6 @@ lappend heights(vssa) $axis
 
 # Switches: NMOS in a p+ ring, PMOS in a well on vdda, the negative half
 # a mirror image of the positive one
-
 set switchx 207.0
 set rows {}
 foreach half {p n} {

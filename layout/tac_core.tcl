@@ -109,8 +109,9 @@ foreach {pin net} {rs rs rsb rsb vcm vcm ibias iota} {
 }
 
 # OTA rails out past its right edge and up
-foreach net {vssa vdda} x [list [expr {$otax + 215.0}] [expr {$otax + 212.0}]] {
+foreach net {vssa vdda} offset {5.0 2.0} {
     lassign $otapin($net) x1 y1 x2 y2
+    set x [expr {$otax + $x2 + $offset}]
     set y1 [expr {$y1 + $otay}]
     set y2 [expr {$y2 + $otay}]
     core::fill metal2 [expr {$otax + $x2 - 1.0}] $y1 [expr {$x + 1.0}] $y2

@@ -95,9 +95,10 @@ core::stack 3 5 149.0 2.0 152.0 5.0
 core::hwire 3 149.0 $columnx(vssa) 3.5 0.6
 lappend heights(vssa) 3.5
 
-# C_F and C_pre: 8 x 5 units of 5.69 um in columns P N N P P N N P, with a
-# ring of dummies. Every column has its top plates on one TopMetal2 strip and
-# its bottom plates on two Metal4 lines beneath it.
+# C_F and C_pre: 8 x 5 units of 5.69 um in columns P N N P N P P N, with a
+# ring of dummies. Each half has its centroid on the middle column line and
+# one column at an edge. Every column has its top plates on one TopMetal2
+# strip and its bottom plates on two Metal4 lines beneath it.
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 5.69 l 5.69]
 set small 7.6
 set centrex 260.0
@@ -112,20 +113,19 @@ for {set column 0} {$column < 10} {incr column} {
     }
 }
 
-# C_pre units, the rest of the active ones being C_F
-set precharge {{0 2} {7 2} {0 1} {7 3} {3 2} {4 2} {3 1}}
-foreach place $precharge {
-    lassign $place column row
-    set pre(p,$column,$row) 1
-    # the negative side takes the next column inwards
-    set column [expr {$column in {0 4} ? $column + 1 : $column - 1}]
-    set pre(n,$column,$row) 1
+# C_pre units by column and row, the rest of the active ones being C_F
+foreach half {p n} places {{{0 2} {6 2} {3 1} {5 3} {3 3} {5 1} {3 2}}
+                           {{1 2} {7 2} {2 1} {4 3} {2 3} {4 1} {4 2}}} {
+    foreach place $places {
+        lassign $place column row
+        set pre($half,$column,$row) 1
+    }
 }
 
 # Positive side bars below the array, negative side above. The outputs
 # and summing nodes leave on the right edge next to the axis, so the two
 # halves see the same wiring.
-foreach half {p n} pattern {{0 3 4 7} {1 2 5 6}} {
+foreach half {p n} pattern {{0 3 5 6} {1 2 4 7}} {
     set sign [expr {$half eq "p" ? 1 : -1}]
     set outbar [core::mirror 22.7 $half]
     set platebar [core::mirror 20.9 $half]

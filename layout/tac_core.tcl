@@ -1,0 +1,139 @@
+# Integrator core layout: subcells, the top cell tac_core and its GDS
+
+file mkdir build/layout
+source layout/draw.tcl
+
+# Each cell script runs in a proc of its own, so its variables stay local
+proc core::build {cell} {
+    source layout/$cell.tcl
+}
+
+proc core::write {cell} {
+    load $cell
+    select top cell
+    gds write build/layout/$cell.gds
+}
+
+# The OTA first, as its script keeps its state in global variables
+source layout/ota.tcl
+load ota
+foreach name {inp inn outp outn vcm ibias rs rsb vdda vssa} {
+    findlabel $name
+    set otapin($name) [box values]
+}
+
+set cells {pair_drivers isrc_p isrc_n integ}
+foreach cell $cells {
+    core::build $cell
+    core::write $cell
+}
+
+cellname create tac_core
+load tac_core
+
+# Placement: the integrator at the origin, the drivers and current
+# sources above its C_H array, a channel of Metal3 lines above them, and
+# the OTA right of the integrator with its inputs level with the axis
+lassign $otapin(inp) x1 y1 x2 y2
+lassign $otapin(inn) x1 low x2 high
+set otay [core::snap [expr {$core::axis - ($y1 + $y2 + $low + $high) / 4.0}]]
+array set origin [list integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130} \
+                  ota [list 318 $otay]]
+foreach cell [concat $cells ota] {
+    lassign $origin($cell) x y
+    core::area $x $y $x $y
+    getcell $cell child 0 0
+}
+
+# channel lines, one a net, the supplies wider
+set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}
+set order {vssa vdda sph spd snh snd chp chn vref sh shb pre preb rs rsb
+           wph wpd wnh wnd vswp vswn vbp vcp vbn vcn vcm iota}
+set y 198.0
+foreach net $order {
+    set width [expr {$net in {vdda vssa} ? 2.0 : 0.5}]
+    set y [expr {$y + $width / 2.0}]
+    set liney($net) $y
+    set linewidth($net) $width
+    set y [expr {$y + $width / 2.0 + 0.8}]
+    set reach($net) {}
+}
+
+# every subcell pin straight up to its line
+foreach key [array names core::pins] {
+    lassign [split $key ,] cell net
+    if {$cell ni $cells || $net ni $order} continue
+    lassign $origin($cell) dx dy
+    foreach rect $core::pins($key) {
+        lassign $rect level x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0 + $dx}]
+        core::vwire 4 $x [expr {$y2 + $dy}] [expr {$liney($net) + 0.3}] 0.6
+        core::dot 3 4 $x $liney($net) 0.4
+        lappend reach($net) $x
+    }
+}
+
+# The outputs and summing nodes go from the integrator's right edge to
+# the OTA on Metal3, each with one Metal4 jog, the outputs labelled there
+lassign $origin(ota) otax otay
+lassign $origin(integ) integx integy
+set jog 309.5
+foreach {pin net} {outp outp inp vgp inn vgn outn outn} {
+    lassign $otapin($pin) x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0 + $otay}]
+    lassign [lindex $core::pins(integ,$net) 0] level cx1 cy1 cx2 cy2
+    set from [expr {($cy1 + $cy2) / 2.0 + $integy}]
+    core::hwire 3 [expr {$cx1 + $integx}] $jog $from 0.6
+    core::dot 3 4 $jog $from 0.4
+    core::vwire 4 $jog $from $y 0.4
+    core::dot 3 4 $jog $y 0.4
+    core::hwire 3 $jog [expr {$otax - 0.4}] $y 0.3
+    core::dot 2 3 [expr {$otax - 0.4}] $y 0.3
+    core::hwire 2 [expr {$otax - 0.4}] [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
+    if {$net in $ports} {
+        core::pin tac_core $net 3 [expr {$jog + 0.5}] [expr {$y - 0.15}] [expr {$jog + 1.5}] [expr {$y + 0.15}]
+    }
+    set jog [expr {$jog + 1.0}]
+}
+
+# The reset phases and bias pins west on Metal2, then up on Metal4 to the channel
+foreach {pin net} {rs rs rsb rsb vcm vcm ibias iota} {
+    lassign $otapin($pin) x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0 + $otay}]
+    core::hwire 2 $jog [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
+    core::dot 2 4 $jog $y 0.4
+    core::vwire 4 $jog $y [expr {$liney($net) + 0.3}] 0.4
+    core::dot 3 4 $jog $liney($net) 0.4
+    lappend reach($net) $jog
+    set jog [expr {$jog + 1.0}]
+}
+
+# OTA rails out past its right edge and up
+foreach net {vssa vdda} offset {5.0 2.0} {
+    lassign $otapin($net) x1 y1 x2 y2
+    set x [expr {$otax + $x2 + $offset}]
+    set y1 [expr {$y1 + $otay}]
+    set y2 [expr {$y2 + $otay}]
+    core::fill metal2 [expr {$otax + $x2 - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    core::stack 2 4 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    core::vwire 4 $x $y1 [expr {$liney($net) + 0.5}] 2.0
+    core::fill via3 [expr {$x - 0.8}] [expr {$liney($net) - 0.8}] [expr {$x + 0.8}] [expr {$liney($net) + 0.8}]
+    lappend reach($net) [expr {$x + 1.0}]
+}
+
+# lines from the left edge, where the ports are labelled, to the last pin
+set edge -6.0
+foreach net $order {
+    if {[llength $reach($net)] == 0} {set reach($net) [expr {$edge + 3.0}]}
+    set start [expr {$net in $ports ? $edge : [tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+    set end [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    core::hwire 3 $start $end $liney($net) $linewidth($net)
+    if {$net in $ports} {
+        set half [expr {$linewidth($net) / 2.0}]
+        core::pin tac_core $net 3 $edge [expr {$liney($net) - $half}] \
+            [expr {$edge + 2.0}] [expr {$liney($net) + $half}]
+    }
+}
+
+core::write tac_core
+quit -noprompt

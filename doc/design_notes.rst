@@ -127,7 +127,21 @@ The settled row reads the change of the integrator output over the cycle before 
 1. Tracking switches scaled with the bit (see above): 4.2 LSB to 2.58 LSB.
 2. CMFB brought to the same state in every reset phase (see "First frame after reset read low"): 4.20 LSB with the old tracking switches, so no change. With both in, and the edge path of the same round, the ``make check`` run reads 2.54 LSB.
 
-The next steps are an OTA run with the boost loops broken to confirm the doublet, then faster boosters, and a fixed bottom-plate level before tracking.
+3. OTA bias current raised by 1.3 and 1.5 times (the iota mirror in the bias block, which scales every OTA branch): the core bench at ss_hot read 1.75 and 1.38 LSB against 2.97 LSB (schematic, ``signoff sim signoff/tac_core.toml core --corner ss_hot``). The settling error falls only as the square root of the current, so 0.5 LSB would need about 2.2 times the current, which the 1 mW power row cannot carry. The change was not kept.
+
+With the dump regulator below in, the measure bench reads 2.44 LSB at ss_hot (schematic). The row stays open. The slow tail is still to be traced, with the boost loops broken in an OTA-only run; a smaller C_H, which would raise the feedback factor, trades against the top-plate swing of the sources.
+
+Dumps held at vcm
+-----------------
+
+At ss_hot the corrected error stayed over 20 ps because the zero interval read about 7 codes below the line through the measured frames. The dump diodes set the level of each dump switch's drain, and they did not follow the C_H top plates, which sit at vcm. At ss_hot the source's dump diode sat at 0.67 V against 0.54 V on C_H, so its switch left saturation and the switch node stepped by 24 mV at every switch-over. These attempts were made, each judged at ss_hot on the schematic:
+
+1. Tracking switches scaled with the bit (see above): 21.8 ps to 19.0 ps (``measure``). The edge-path and bias changes of the same round then took it to 24.8 ps (``make check``).
+2. Wider dump diodes, 16 um by 2 um and 80 um by 1 um: the steps at ss_hot fell to 1.1 and 1.8 mV but rose to 4.3 and 5.8 mV at tt, over the tt row (``source``). Not kept.
+3. Both dumps tied straight to vcm (``source``): the source and sink differ by 1.3 to 11 uA over the corners (101 against 95 uA at tt), and that difference pulled the 25 kohm vcm divider, so the steps read 3 to 15 mV. Not kept.
+4. As a diagnosis, both dumps held at vcm by ideal controlled sources: 17.8 ps (``measure``), so the dump level was the main cause.
+
+The two dump diodes are now replaced by the cell ``dump_reg``. Both dumps share one node, so the source's current flows straight into the sink and only their difference is left over. A shunt regulator holds that node at vcm: a five-transistor amplifier on a 5 uA tail drives an NMOS sink, a 20 uA PMOS from the OTA bias line keeps the sink conducting at every corner and for either sign of the difference, and a 14 um MIM capacitor splits the poles. Its loop reads 66 to 73 degrees of phase margin at 15 to 31 MHz over the corners, and the switch-node steps read 0.23 to 0.69 mV (source) and 0.29 to 1.04 mV (sink) at every corner (schematic, ``source`` bench, rows ``dump_phase_margin`` and the two tt step rows). The measure bench then reads 17.8 ps at ss_hot and an unchanged 7.57 ps at tt, and the power at tt falls from 893 to 811 uW, because the dump current no longer flows through two diodes to the rails (schematic, ``signoff sim signoff/kagtac.toml measure`` at each corner).
 
 Noise with the comparator from its own run
 ------------------------------------------
@@ -192,9 +206,47 @@ Before the edge-path changes of this round, the passives crossing with worst-cas
 
 The switch-node step fails at every crossing and at ss_hot (24 mV, ``source`` bench), where it is not a row. At ss_hot the source's dump diode sits at 0.67 V against 0.54 V on C_H, so the dump switch runs at 80 mV drain-source voltage and leaves saturation, and the sink's dump diode sits at 0.47 V. Wider dump diodes trade the step at ss_hot for one at tt: with 16 um by 2 um and 80 um by 1 um the steps read 1.1 and 1.8 mV at ss_hot but 4.3 and 5.8 mV at tt, over the tt row, so that change was not kept. A dump held at the C_H level by a replica of the virtual ground would meet both. Each switch-over moves the switch node's charge with the step, so this is also the likely cause of the short-interval error at ss_hot, where the zero interval reads 7.4 codes below the line through the measured frames.
 
+The dump regulator (see "Dumps held at vcm") replaced the dump diodes after this run, and ``make crossings`` has not been run again since.
+
 A scratch run of the whole converter with zero-interval frames in normal, normal, offset and normal mode after the hold frame sampled -337.2, -337.1, -337.2 and -337.1 mV at ss_hot and -354.9, -354.9, -354.8 and -354.9 mV at tt (schematic), so neither the first frame after reset nor the offset path reads apart from the others at zero interval any more.
 
 Frame benches close to a timestep stop
 --------------------------------------
 
 Writing iref and vref in the frame rig as parameters of the same value (10 uA and 0.40 V), to let a bench move them, stopped the measure bench at tt with "timestep too small" at 6.17 us and one zero mismatch sample at 3.11 us, in a ``.ci/run`` on a clean clone. The same netlists with the literal values ran through every corner and all 16 samples. The analog work saw the same stop in the measure bench at ss_cold, and trapezoidal integration saw it too. So the frame benches run close to ngspice's limits, and a change that should not matter can stop them. The reference row now runs on its own deck, which alters the two sources inside the run, and the frame rig keeps the netlists of the passing run. The cause of the stop is not traced yet.
+
+Integrator core layout
+----------------------
+
+The core is drawn by Magic scripts under ``layout/`` that place the kit's generator devices and draw every strap net by net. The integrator sits at the origin with its positive half below the axis at y = 51 um and its negative half mirrored above it, and the OTA is placed to its right with its input pins level with that axis. C_H is a 6 by 4 array of 23.45 um units, whose middle 2 by 4 units are active in the pattern A B B A below the axis and B A A B above, with a ring of dummies (both plates on vssa) around them. Each active unit has its own TopMetal2 strip out over the dummy row, so no strip crosses a unit of the other net, which cut the chp to chn coupling from 55 to 22 fF. C_F and C_pre form one array of 40 units of 5.69 um, with the columns in the order P N N P N P P N and a ring of dummies, so each half's centroid is on the middle and each half has one edge column. The OTA's input pair is one 26-finger row with the drains in the order A B B A A B B A A B B A and a dummy at each end. The integrator hands outp, outn, vgp and vgn to the OTA at its right edge next to the axis, which keeps those nets short and alike in both halves.
+
+Two hazards for anyone changing the entry script. Writing the OTA cell's GDS on its own before the top cell left its rppd resistors unrecognised in the top GDS, so ``tac_core.tcl`` writes no separate OTA GDS. The OTA script keeps its state in global variables, so it is sourced first and each other cell script runs inside a proc of its own.
+
+The drawn OTA carries far more wiring than the schematic's estimates, because its signal pins sit on its left edge and one routing channel serves a cell 210 um wide. Capacitance per net from ``signoff extract`` on the OTA alone (extracted, capacitance only, every coupling summed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate (fF)
+     - Extracted (fF)
+   * - outp, outn
+     - 20
+     - 92
+   * - inp, inn
+     - 10
+     - 65 / 64
+   * - foldp, foldn
+     - 5
+     - 55
+   * - tail
+     - 5
+     - 33
+   * - ctl
+     - 25
+     - 96
+   * - ibias, vbn
+     - 10
+     - 119 / 105
+
+In the whole core, chp and chn read 175 and 157 fF against the 60 fF estimated, mostly from the longer channel line to isrc_p. The core bench on the extracted core reads 0.16, 3.19, 0.40 and 0.07 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.13 (tt) and 2.97 (ss_hot) on the schematic, with a swing about 3 % lower (``signoff run signoff/tac_core.toml`` before the dump regulator was drawn).

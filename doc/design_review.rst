@@ -151,3 +151,9 @@ The first cut changed the plan in the places below, each driven by a simulated f
    * - vref from a source of at most 300 ohm
      - R2-3
      - ``adc`` (``vref_droop`` row)
+   * - Both dumps on one node held at vcm by the shunt regulator ``dump_reg``, in place of the two dump diodes
+     - The diodes did not follow the C_H level over supply and temperature, so at ss_hot the dump switch left saturation and the switch node stepped by 24 mV at each switch-over, and the error after correction stayed over 20 ps
+     - ``source`` (``dump_phase_margin`` and the switch-node rows), ``measure``
+   * - C_H, C_F and C_pre as separate unit capacitors (4, 13 and 7 per side), drawn in common-centroid arrays with dummies
+     - The layout draws units, and each unit carries its own mismatch draw
+     - ``zero`` (mismatch run), ``tac_core`` LVS

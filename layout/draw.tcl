@@ -203,9 +203,15 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
                 [expr {$sx + 0.1}] [expr {$centre + 0.1}]
         }
 
-        # pads left without a bar get Metal1 enough for the area rule
+        # Pads left without a bar get Metal1 enough for the area rule. A run
+        # longer than 1 um under a bar of the same device is kept lower,
+        # because the wide-line spacing (M1.e) applies to it.
         foreach side {n s} {
             set sign [expr {$side eq "n" ? 1 : -1}]
+            set facing 0
+            foreach gnet $gatenets {
+                if {[dict get $gatesides $gnet] eq $side} {set facing 1}
+            }
             set run {}
             foreach gx [concat $gates {{}}] gnet [concat $gatenets {{}}] {
                 if {$gx ne "" && [dict get $gatesides $gnet] ne $side} {
@@ -213,9 +219,13 @@ proc core::row {type x y w l segments tracks gatesides {gap 2.0} {extend 1.0} {e
                     continue
                 }
                 if {[llength $run] > 0} {
+                    set reach 0.37
+                    if {$facing && [lindex $run end] - [lindex $run 0] + 0.4 > 1.0} {
+                        set reach 0.33
+                    }
                     fill metal1 [expr {[lindex $run 0] - 0.2}] \
                         [expr {$y + $sign * ($dhalf + 0.12)}] \
-                        [expr {[lindex $run end] + 0.2}] [expr {$y + $sign * ($dhalf + 0.37)}]
+                        [expr {[lindex $run end] + 0.2}] [expr {$y + $sign * ($dhalf + $reach)}]
                     set run {}
                 }
             }

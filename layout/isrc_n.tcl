@@ -1,10 +1,10 @@
-# Sink: cascoded NMOS current sink, steering pair and dump diode
+# Sink: cascoded NMOS current sink and steering pair
 
 cellname create isrc_n
 load isrc_n
 
-# Metal4 columns on the left, one a net
-set nets {vssa s1 xn chn dump vbn vcn snh snd vdda}
+# Metal4 columns on the left, one a net, dump outermost to meet the strap
+set nets {vssa s1 xn chn vbn vcn snh snd dump}
 set index 0
 foreach net $nets {
     set columnx($net) [expr {-20.0 - 1.4 * $index}]
@@ -36,21 +36,20 @@ set switches [core::row nmos 0 39.5 4 0.2 [list $dummy \
     {chn {n 0} dump {n 1} vssa {s 0}} {snh n snd s vssa s} 2.0 1.0 $ends]
 core::ring p -18.3 -3.7 18.3 43.6
 
-# dump diode in a well on vdda
-set diode [core::row pmos 0 53 10 1 [list \
-    [list [core::alternate vdda dump 4] [core::repeat dump 4]]] \
-    {dump {n 0} vdda {s 0}} {dump n} 2.0 1.0 $ends]
-core::ring n -4.5 46.6 4.5 60.1
-
 # rings up to their rail tracks where these cross the left side
 foreach row [list $mirror $cascode $steering $switches] {
     core::dot 1 3 -18.05 [core::trackmid [dict get $row vssa]] 0.4
 }
-core::dot 1 3 -4.25 [core::trackmid [dict get $diode vdda]] 0.4
 
-core::collect [list $mirror $cascode $steering $switches $diode] columnx heights
+core::collect [list $mirror $cascode $steering $switches] columnx heights
 
-set top 64.0
+# the lower dump track out through the left side to the strap
+set dumpy [core::trackmid [dict get $steering dump]]
+core::hwire 3 [expr {$columnx(dump) - 1.3}] $columnx(dump) $dumpy 0.6
+core::pin isrc_n dump 3 [expr {$columnx(dump) - 1.3}] [expr {$dumpy - 0.3}] \
+    [expr {$columnx(dump) - 0.3}] [expr {$dumpy + 0.3}]
+
+set top 47.0
 foreach net $nets {
     lassign [core::column $columnx($net) $heights($net)] low high
     if {$net in {s1 xn dump}} continue

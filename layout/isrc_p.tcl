@@ -1,10 +1,10 @@
-# Source: cascoded PMOS current source, steering pair and dump diode
+# Source: cascoded PMOS current source and steering pair
 
 cellname create isrc_p
 load isrc_p
 
 # Metal4 columns on the left, one a net
-set nets {vdda s1 xp chp dump vbp vcp sph spd vssa}
+set nets {vdda s1 xp chp vbp vcp sph spd}
 set index 0
 foreach net $nets {
     set columnx($net) [expr {-14.0 - 1.4 * $index}]
@@ -39,23 +39,24 @@ set steering [core::row pmos 0 29 8 0.2 [list $dummy \
     {chp {n 0} dump {n 1} xp {s 0} vdda {s 1}} {sph n spd s vdda s} 2.0 1.0 $ends]
 core::ring n -12.3 -5.3 12.3 35.1
 
-# dump diode in a p+ ring
-set diode [core::row nmos 0 44 8 2 [list {{dump vssa} {dump}}] \
-    {dump {n 0} vssa {s 0}} {dump n} 2.0 1.0 $ends]
-core::ring p -3.2 38.8 3.2 49.7
-
 # rings up to their rail tracks where these cross the left side
 core::dot 1 3 -12.05 [core::trackmid [dict get $mirror vdda]] 0.4
 core::dot 1 3 -12.05 [core::trackmid [dict get $cascode vdda]] 0.4
 core::dot 1 3 -12.05 [core::trackmid [dict get $steering vdda]] 0.4
-core::dot 1 3 -2.95 [core::trackmid [dict get $diode vssa]] 0.4
 
-core::collect [list $mirror $cascode $steering $diode] columnx heights
+core::collect [list $mirror $cascode $steering] columnx heights
 
-set top 52.0
+# the dump track out through the right side, where the strap to the
+# regulator and the sink meets it
+set dumpy [core::trackmid [dict get $steering dump]]
+lassign [dict get $steering dump] level x1 y1 x2 y2
+core::hwire 3 $x2 13.3 $dumpy 0.6
+core::pin isrc_p dump 3 12.3 [expr {$dumpy - 0.3}] 13.3 [expr {$dumpy + 0.3}]
+
+set top 40.0
 foreach net $nets {
     lassign [core::column $columnx($net) $heights($net)] low high
-    if {$net in {s1 xp dump}} continue
+    if {$net in {s1 xp}} continue
     core::vwire 4 $columnx($net) $high $top 0.6
     core::pin isrc_p $net 4 [expr {$columnx($net) - 0.3}] [expr {$top - 1.0}] \
         [expr {$columnx($net) + 0.3}] $top

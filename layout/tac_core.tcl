@@ -22,7 +22,7 @@ foreach name {inp inn outp outn vcm ibias rs rsb vdda vssa} {
     set otapin($name) [box values]
 }
 
-set cells {pair_drivers isrc_p isrc_n integ}
+set cells {pair_drivers isrc_p dump_reg isrc_n integ}
 foreach cell $cells {
     core::build $cell
     core::write $cell
@@ -31,19 +31,39 @@ foreach cell $cells {
 cellname create tac_core
 load tac_core
 
-# Placement: the integrator at the origin, the drivers and current
-# sources above its C_H array, a channel of Metal3 lines above them, and
-# the OTA right of the integrator with its inputs level with the axis
+# Placement: the integrator at the origin, the current sources, the dump
+# regulator between them and the drivers above its C_H array, a channel of
+# Metal3 lines above them, and the OTA right of the integrator with its
+# inputs level with the axis. The sources and the regulator sit at heights
+# that put their dump pins on one line.
 lassign $otapin(inp) x1 y1 x2 y2
 lassign $otapin(inn) x1 low x2 high
 set otay [core::snap [expr {$core::axis - ($y1 + $y2 + $low + $high) / 4.0}]]
-array set origin [list integ {0 0} isrc_p {30 130} pair_drivers {80 130} isrc_n {130 130} \
+array set origin [list integ {0 0} isrc_p {30 127.5} dump_reg {68.2 147.3} isrc_n {112 130} \
+                  pair_drivers {158 130} \
                   ota [list 318 $otay]]
 foreach cell [concat $cells ota] {
     lassign $origin($cell) x y
     core::area $x $y $x $y
     getcell $cell child 0 0
 }
+
+# One Metal3 strap joins the dump pins of the source, the regulator and the
+# sink. It carries the switch-over current, so it runs straight and short.
+set dumpx {}
+set dumpy {}
+foreach cell {isrc_p dump_reg isrc_n} {
+    lassign $origin($cell) dx dy
+    foreach rect $core::pins($cell,dump) {
+        lassign $rect level x1 y1 x2 y2
+        lappend dumpx [expr {$x1 + $dx}] [expr {$x2 + $dx}]
+        lappend dumpy [expr {($y1 + $y2) / 2.0 + $dy}]
+    }
+}
+if {[tcl::mathfunc::max {*}$dumpy] - [tcl::mathfunc::min {*}$dumpy] > 0.001} {
+    error "dump pins not on one line: $dumpy"
+}
+core::hwire 3 [tcl::mathfunc::min {*}$dumpx] [tcl::mathfunc::max {*}$dumpx] [lindex $dumpy 0] 0.6
 
 # channel lines, one a net, the supplies wider
 set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}

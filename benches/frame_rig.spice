@@ -1,15 +1,9 @@
 * kagtac frame rig: models, netlists, supplies, references, cclk, rst_n and the macro with its loads
 .include ../build/xschem/bias.spice
-.include ../build/xschem/pair_drivers.spice
-.include ../build/xschem/isrc_p.spice
-.include ../build/xschem/isrc_n.spice
-.include ../build/xschem/dump_reg.spice
-.include ../build/xschem/integ.spice
-.include ../build/xschem/ota.spice
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/dac_array.spice
 .include ../spice/edge_path.spice
-.include ../spice/tac_core.spice
+.include ../build/tac_core_drawn.spice
 .include ../spice/tac.spice
 .include ../spice/sar_adc.spice
 .include ../spice/sar_io.spice

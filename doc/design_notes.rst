@@ -129,7 +129,25 @@ The settled row reads the change of the integrator output over the cycle before 
 
 3. OTA bias current raised by 1.3 and 1.5 times (the iota mirror in the bias block, which scales every OTA branch): the core bench at ss_hot read 1.75 and 1.38 LSB against 2.97 LSB (schematic, ``signoff sim signoff/tac_core.toml core --corner ss_hot``). The settling error falls only as the square root of the current, so 0.5 LSB would need about 2.2 times the current, which the 1 mW power row cannot carry. The change was not kept.
 
-With the dump regulator below in, the measure bench reads 2.44 LSB at ss_hot (schematic). The row stays open. The slow tail is still to be traced, with the boost loops broken in an OTA-only run; a smaller C_H, which would raise the feedback factor, trades against the top-plate swing of the sources.
+With the dump regulator below in, the measure bench reads 2.44 LSB at ss_hot (schematic). Further runs of the core bench at ss_hot (schematic, the drawn netlist without estimated wire loads, 2.59 LSB as built) narrowed the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - core settle_lsb at ss_hot
+   * - none
+     - 2.59
+   * - gain-boost amplifier tails at 2 and 3 times their current
+     - 2.58, 2.61
+   * - CMFB sense capacitors 12 um and 16 um instead of 8.15 um
+     - 2.74, 2.95
+   * - DAC tracking and top-plate switches from cycle 1.0 instead of 1.5
+     - 1.67
+   * - no DAC arrays on the outputs
+     - 0.56
+
+So the boost loops and the CMFB are not the slow part. The slow part comes with the DAC arrays, which add their capacitance to the OTA's load and dump their bottom-plate charge onto the outputs when tracking starts. Tracking from cycle 1.0 is the earliest start, because the last comparison of the frame before ends there, and it still leaves 1.67 LSB. The row stays open. The next step is a bottom-plate precharge to the output common mode before tracking, together with more OTA current, for which the power saved by the dump regulator leaves about 190 uW at tt.
 
 Dumps held at vcm
 -----------------

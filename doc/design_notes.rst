@@ -268,3 +268,8 @@ The drawn OTA carries far more wiring than the schematic's estimates, because it
      - 119 / 105
 
 In the whole core, chp and chn read 175 and 157 fF against the 60 fF estimated, mostly from the longer channel line to isrc_p. The core bench on the extracted core reads 0.16, 3.19, 0.40 and 0.07 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.13 (tt) and 2.97 (ss_hot) on the schematic, with a swing about 3 % lower (``signoff run signoff/tac_core.toml`` before the dump regulator was drawn).
+
+Cost and fingers of the extracted core
+--------------------------------------
+
+Magic extracts every finger of a multi-finger device as a device of its own with ng = 1, and every dummy unit as a device, so the extracted core holds 346 MOSFETs and 99 MIM capacitors against 96 MOSFETs in the schematic. The zero bench at tt took 405 s of user time on the extracted core against 243 s on the schematic, and read code 41 (38.9 LSB sampled) against 60 (57.7 LSB) on the drawn schematic without wire loads (``signoff sim signoff/kagtac.toml zero --corner tt --samples 0``). As a check, the same extracted netlist with the parallel fingers of each device merged back into one device with its ng, summed width and summed junction areas ran in 293 s and sampled 49.5 LSB. So about 11 LSB of the 19 LSB drop at zero interval comes from how the fingers are handed to the kit model (ng enters its edge and stress terms), and not from the wiring. The rows are judged on signoff's own extraction as it stands; the merged netlist was a scratch run and is not used.

@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 45 to 90 codes over the corners. Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 45 to 90 codes over the corners. Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -16,16 +16,17 @@ A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_c
                 ▲                                                                                  │
                 └─────────────────────────── comparator decision ◄─────────────────────────────────┘
                 └─► code[9:0], valid
- tac_core (the integrator core): pair_drivers, isrc_p, isrc_n, integ, ota
+ tac_core (the integrator core): pair_drivers, isrc_p, isrc_n, dump_reg, integ, ota
 ```
 
 | Level | Source | Contents |
 |---|---|---|
-| leaf cells | `cells/*.sch` (xschem) | bias, pair_drivers, isrc_p, isrc_n, integ, ota, comparator, dac_array |
+| leaf cells | `cells/*.sch` (xschem) | bias, pair_drivers, isrc_p, isrc_n, dump_reg, integ, ota, comparator, dac_array |
 | edge path | `spice/edge_path.spice` | kit stdcell instances |
 | levels | `spice/tac_core.spice`, `tac.spice`, `sar_adc.spice`, `kagtac.spice` | hand-written SPICE |
 | logic | `rtl/sar_logic.sv`, `spice/sar_io.spice` | frame sequencer and SAR register, run in ngspice through d_cosim and Icarus |
 | correction | `tcl/correct.tcl` | two-point correction, run as the measure bench's post-processing |
+| layout | `layout/tac_core.tcl` and one script per cell | the integrator core drawn in Magic from the kit's device generators |
 
 ## Ports
 
@@ -91,6 +92,12 @@ The measure bench at tt reads 106.8, 508.7, 1002.2, 1401.6 and 1798.4 ps for int
 
 The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results are in the design notes.
 
+## Layout
+
+The integrator core (tac_core) is drawn in Magic by `layout/tac_core.tcl` and one script per cell, which place the kit's device generators and draw the straps net by net. C_H+ and C_H- are one common-centroid array of 23.45 um units with a ring of dummies, C_F and C_pre of both halves share one array of 5.69 um units with dummies, and the OTA's input pair, the regulator's pair and the mirrors are interdigitated with dummies at the ends. The core measures about 540 by 247 um and passes the kit's KLayout DRC and LVS (`signoff run signoff/tac_core.toml`). `scripts/layout_png.py` renders the picture below from `build/layout/tac_core.gds`.
+
+![tac_core layout](doc/tac_core_layout.png)
+
 ## Use
 
 The main job runs the measure bench at the typical corner and prints the raw codes, the corrected times and the frame figures:
@@ -109,4 +116,4 @@ Two longer runs have their own targets and configurations outside `signoff/`, so
 
 `signoff` is a tool the project needs. It is installed on the chip machines of this project, not fetched by the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list in `signoff/pending`.
 
-Other tools used here: xschem (netlists), ngspice with the kit's OSDI models, Icarus Verilog, tclsh with tcltest, GNU make.
+Other tools used here: xschem (netlists), Magic (layout), KLayout (GDS post-processing and the layout picture), ngspice with the kit's OSDI models, Icarus Verilog, tclsh with tcltest, GNU make.

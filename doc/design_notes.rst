@@ -273,3 +273,40 @@ Cost and fingers of the extracted core
 --------------------------------------
 
 Magic extracts every finger of a multi-finger device as a device of its own with ng = 1, and every dummy unit as a device, so the extracted core holds 346 MOSFETs and 99 MIM capacitors against 96 MOSFETs in the schematic. The zero bench at tt took 405 s of user time on the extracted core against 243 s on the schematic, and read code 41 (38.9 LSB sampled) against 60 (57.7 LSB) on the drawn schematic without wire loads (``signoff sim signoff/kagtac.toml zero --corner tt --samples 0``). As a check, the same extracted netlist with the parallel fingers of each device merged back into one device with its ng, summed width and summed junction areas ran in 293 s and sampled 49.5 LSB. So about 11 LSB of the 19 LSB drop at zero interval comes from how the fingers are handed to the kit model (ng enters its edge and stress terms), and not from the wiring. The rows are judged on signoff's own extraction as it stands; the merged netlist was a scratch run and is not used.
+
+Where the frame benches spend their time
+----------------------------------------
+
+A second profile looked for a solver setting that would bring the measure bench under 15 CPU minutes. Each timepoint evaluates every device, at about 9 ms a Newton iteration and 3.3 iterations a point, so the cost of a frame bench follows its number of points. A zero run at tt took 5,951 accepted and 1,755 rejected points for 3.2 us (schematic). An idle cclk cycle costs 55 to 72 points and a conversion cycle 230 to 270. After each edge the step stays at 5 to 9 ps for about 100 ps while the input buffer, the drivers, the DAC switches and the comparator switch, because the truncation error is held at the charge floor in every device. The bridge ramps are not the cause, since 80 ps and 150 ps ramps gave the same points, and the relative part of the error cannot be loosened either, because reltol is about half an LSB of the DAC. These settings were tried on the measure bench at tt, ss_hot and ss_cold and the zero bench at tt (schematic, one ``signoff sim`` run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Points
+     - Largest move of a sampled output
+     - Kept
+   * - KLU
+     - unchanged, about 7 % less CPU
+     - 0.003 LSB
+     - no, the measure bench stopped at tt (4.98 us) and ss_hot (6.80 us)
+   * - xtrtol 7, chgtol cut to keep the floor
+     - 6 to 8 % fewer
+     - 0.82 LSB at ss_hot
+     - no
+   * - xtrtol 14, chgtol cut to keep the floor
+     - 15 % fewer
+     - 0.96 LSB at ss_cold, error 21.8 to 26.6 ps at ss_hot
+     - no
+   * - reltol 1e-3 and xtrtol 7
+     - 16 % fewer iterations (zero)
+     - 0.02 LSB (zero, tt)
+     - not tried on the measure bench
+   * - bridge ramps 80 and 150 ps, maxord 3, itl4 30
+     - unchanged
+     - none
+     - no gain
+
+The same profile found that the measure bench as it stood stopped with "timestep too small" at ss_cold at 7.61 us (schematic, before the dump regulator). Every stop seen, with or without KLU, falls 3 to 7 ns after a falling cclk edge in a conversion, while the comparator integrates (pa and pb ramping, oa and ob at 0.25 V and 12 mV apart) and no digital input moves, and Newton then fails at every step down to 1e-19 s. So changes that only alter rounding decide whether a run completes, and no solver option can be proved until that stop is understood.
+
+Drawing the core made the frame benches slower again: the extracted core has 346 MOSFETs against 96 (see above), and the zero bench at tt took 405 s against 243 s.

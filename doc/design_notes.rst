@@ -310,3 +310,22 @@ A second profile looked for a solver setting that would bring the measure bench 
 The same profile found that the measure bench as it stood stopped with "timestep too small" at ss_cold at 7.61 us (schematic, before the dump regulator). Every stop seen, with or without KLU, falls 3 to 7 ns after a falling cclk edge in a conversion, while the comparator integrates (pa and pb ramping, oa and ob at 0.25 V and 12 mV apart) and no digital input moves, and Newton then fails at every step down to 1e-19 s. So changes that only alter rounding decide whether a run completes, and no solver option can be proved until that stop is understood.
 
 Drawing the core made the frame benches slower again: the extracted core has 346 MOSFETs against 96 (see above), and the zero bench at tt took 405 s against 243 s.
+
+Error on the extracted core
+---------------------------
+
+With the frame benches on the extracted core, the corrected error reads 43.4, 118.1, 43.9 and 27.5 ps at tt, ss_hot, ss_cold and ff_cold (``make check``), against 7.6 ps at tt and 17.8 ps at ss_hot on the schematic. The measured frames still lie on a line: at tt the 0.1, 0.5, 1.0, 1.4 and 1.8 ns frames read 97, 252, 440, 590 and 742, about 387 codes a nanosecond. The offset frame, a zero interval, reads 41 where that line gives 58, and at ss_hot 21 where it gives 65. So the extracted core loses charge on the shortest windows, and the two-point correction carries that into every interval. Two scratch runs of the zero bench on the extracted netlist point at the pulse at the steering switches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the extracted netlist
+     - zero code
+   * - none
+     - 41 at tt, 21 at ss_hot
+   * - pair-driver devices doubled (m = 2)
+     - 33 at tt
+   * - parallel fingers merged into one device with its ng
+     - 44 at ss_hot
+
+The pair-driver nets sph, spd, snh and snd carry 57 to 59 fF in the layout against the 10 fF estimated, and the switch node xp 45 fF against 5 fF, so the pulse that reaches the steering pair has other edges than on the schematic, and the zero-interval charge moves with the edge shape. The next steps are drivers placed beside the steering pair, with the pair-driver nets kept short and matched, and then a look at the finger handling before the next extraction.

@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 45 to 90 codes over the corners. Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 21 to 69 codes over the corners on the extracted core. Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -52,45 +52,46 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-All figures below come from the schematic, since no layout is extracted yet and no model exists yet. They come from `make check` (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`), except the q2 row (`make q2`) of the same design. A dash marks a corner at which the row is not stated. Rows marked open are on the list in `signoff/pending`.
+The figures come from one `make check` run (`.ci/run` on a clean clone, `signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`), except the q2 row (`make q2`), which was run on the schematic before the core was drawn. The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics. The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. No model exists yet. A dash marks a corner at which the row is not stated, and rows marked open are on the list in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
 |---|---|---|---|---|---|---|---|
-| error after two-point correction | at most 20 ps | 8.7 | 24.8 | 9.9 | 4.9 | measure | open |
-| step | 2.375 to 2.625 ps | 2.544 | - | - | - | measure | met |
-| code at 2.0 ns | at most 1022 | 845 | 781 | 772 | 940 | measure | met |
-| frames with no valid code | 0 | 0 | 0 | 0 | 0 | measure | met |
-| settling at the sample | at most 0.5 LSB | 0.17 | 2.54 | 0.33 | 0.04 | measure | open |
-| supply power at 1 MS/s | at most 1000 uW | 893 | - | - | - | measure | met |
-| shift for 100 fF on the switch nodes | at most 5 ps | 2.5 | - | - | - | parasitic | met |
-| differential phase margin | at least 60 deg | 103.2 | 110.7 | 117.7 | 97.8 | loop | met |
-| common-mode phase margin | at least 60 deg | 100.4 | 104.8 | 104.1 | 91.8 | loop | met |
-| code at zero interval | 16 to 120 | 60 | 82 | 90 | 45 | zero | met |
-| code at zero interval, 16 mismatch samples | 16 to 120 | 48 to 66 | - | - | - | zero | met |
-| timing noise at 2 ns, estimate | at most 2 ps rms | 2.06 | - | - | - | noise | open |
-| core settling, core alone | at most 0.5 LSB | 0.14 | 2.97 | 0.36 | 0.03 | core | open (no layout) |
+| error after two-point correction | at most 20 ps | 43.4 | 118.1 | 43.9 | 27.5 | measure (extracted core) | open |
+| step | 2.375 to 2.625 ps | 2.560 | - | - | - | measure (extracted core) | met |
+| code at 2.0 ns | at most 1022 | 818 | 742 | 746 | 907 | measure (extracted core) | met |
+| frames with no valid code | 0 | 0 | 0 | 0 | 0 | measure (extracted core) | met |
+| settling at the sample | at most 0.5 LSB | 0.25 | 2.88 | 0.42 | 0.08 | measure (extracted core) | open |
+| supply power at 1 MS/s | at most 1000 uW | 813 | - | - | - | measure (extracted core) | met |
+| shift for 100 fF on the switch nodes | at most 5 ps | 0.67 | - | - | - | parasitic (extracted core) | met |
+| differential phase margin | at least 60 deg | 103.3 | 110.8 | 117.9 | 97.8 | loop (schematic) | met |
+| common-mode phase margin | at least 60 deg | 100.4 | 104.8 | 104.1 | 91.8 | loop (schematic) | met |
+| code at zero interval | 16 to 120 | 41 | 21 | 69 | 32 | zero (extracted core) | met |
+| code at zero interval, 16 mismatch samples | 16 to 120 | 17 to 56 | - | - | - | zero (extracted core) | met |
+| timing noise at 2 ns, estimate | at most 2 ps rms | 2.06 | - | - | - | noise (schematic) | open |
+| core settling, core alone | at most 0.5 LSB | 0.16 | 3.19 | 0.41 | 0.07 | core (extracted) | open |
 | model, logic bench, reset test, flow | | not built | | | | | open |
 
-The project's own rows, from the same runs:
+The project's own rows:
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) |
 |---|---|---|---|---|---|---|
-| window error, CLK high for 0.4 ns | -5 to 5 ps | -2.6 | -0.3 | -1.6 | -1.0 | edges |
-| window error, 400 MHz CLK through arm | -5 to 5 ps | -2.9 | -2.4 | -1.3 | -2.9 | edges |
-| window still open when arm falls, late clk | at least 0 ps | 561 | 895 | 899 | 367 | edges |
-| window still open when arm falls, no Q | at least 0 ps | 576 | 929 | 934 | 378 | edges |
-| window at zero interval | 150 to 450 ps | 266 | 362 | 415 | 185 | edges |
-| control edges off their place | 0 | 0 | 0 | 0 | 0 | sequence |
-| vref droop at the comparisons, 300 ohm source | at most 0.2 mV | 0.013 | 0.018 | 0.013 | 0.010 | adc |
-| switch-node step, source and sink | at most 1 mV | 0.49, 0.67 | - | - | - | source |
-| code with clk and no Q event | 1023 | 1023 | - | - | - | parasitic |
-| code with a Q event and no clk | 0 | 0 | - | - | - | parasitic |
-| code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 960 | range |
-| error with q2 rising | at most 20 ps | 8.7 | - | - | - | measure_q2 (`make q2`) |
+| window error, CLK high for 0.4 ns | -5 to 5 ps | -2.0 | -2.7 | 0.3 | -1.5 | edges (schematic) |
+| window error, 400 MHz CLK through arm | -5 to 5 ps | -3.1 | -3.7 | -1.3 | -3.4 | edges (schematic) |
+| window still open when arm falls, late clk | at least 0 ps | 562 | 896 | 898 | 368 | edges (schematic) |
+| window still open when arm falls, no Q | at least 0 ps | 576 | 929 | 933 | 379 | edges (schematic) |
+| window at zero interval | 150 to 450 ps | 265 | 359 | 413 | 184 | edges (schematic) |
+| control edges off their place | 0 | 0 | 0 | 0 | 0 | sequence (schematic) |
+| vref droop at the comparisons, 300 ohm source | at most 0.2 mV | 0.013 | 0.018 | 0.013 | 0.010 | adc (schematic) |
+| switch-node step, source and sink | at most 1 mV | 0.55, 0.94 | - | - | - | source (schematic) |
+| dump regulator phase margin | at least 60 deg | 71.2 | 72.1 | 65.1 | 70.8 | source (schematic) |
+| code with clk and no Q event | 1023 | 1023 | - | - | - | parasitic (extracted core) |
+| code with a Q event and no clk | 0 | 0 | - | - | - | parasitic (extracted core) |
+| code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 926 | range (extracted core) |
+| error with q2 rising | at most 20 ps | 8.7 | - | - | - | measure_q2 (`make q2`, schematic, before the core was drawn) |
 
-The measure bench at tt reads 106.8, 508.7, 1002.2, 1401.6 and 1798.4 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction.
+On the schematic the same design reads an error of 7.6 ps at tt and 17.8 ps at ss_hot. The extracted core loses charge on the shortest windows, so its offset frame reads 17 codes (tt) to 44 codes (ss_hot) below the line through the measured frames, and the correction carries that into every interval. The design notes give the runs and the next steps. The measure bench at tt reads 143.4, 540.2, 1021.4, 1405.4 and 1794.6 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction.
 
-The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results are in the design notes.
+The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results, on the schematic before the dump regulator, are in the design notes.
 
 ## Layout
 
@@ -104,13 +105,13 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
-In the `make check` run above it took 18 to 20 minutes at each corner, with every core of an 8-core machine busy, against a plan of 15.
+In the `make check` run above it took about 33 CPU minutes at each corner on the extracted core, with every core of an 8-core machine busy, against a plan of 15.
 
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 22 minutes of wall time and 151 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run unchanged.
+In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 58 minutes of wall time and 330 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. Most of the rise over the schematic comes from the extracted core, which hands every finger to the simulator as a device of its own (see the design notes).
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

@@ -105,13 +105,13 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
-In the `make check` run above it took about 33 CPU minutes at each corner on the extracted core, with every core of an 8-core machine busy, against a plan of 15.
+In the `make check` run above it took 31 to 33 CPU minutes at each corner on the extracted core, with every core of an 8-core machine busy, against a plan of 15.
 
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 58 minutes of wall time and 330 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. Most of the rise over the schematic comes from the extracted core, which hands every finger to the simulator as a device of its own (see the design notes).
+In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 47 minutes of wall time and 309 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run (an earlier clean-clone run of the same circuits gave the same figures). Most of the rise over the schematic comes from the extracted core, which hands every finger to the simulator as a device of its own (see the design notes).
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

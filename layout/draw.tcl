@@ -286,6 +286,17 @@ proc core::repeat {net count} {
     return [lrepeat $count $net]
 }
 
+# Metal4 column places, one a net, step apart from x0, each with no heights yet
+proc core::columns {nets x0 step columnsname heightsname} {
+    upvar $columnsname columnx $heightsname heights
+    set index 0
+    foreach net $nets {
+        set columnx($net) [expr {$x0 + $step * $index}]
+        set heights($net) {}
+        incr index
+    }
+}
+
 # Metal4 column at x joining Metal3 lines at the heights given
 proc core::column {x heights {width 0.6}} {
     set low [expr {[tcl::mathfunc::min {*}$heights] - 0.3}]

@@ -5,12 +5,7 @@ load dump_reg
 
 # Metal4 columns on the left, one a net
 set nets {dump gate sense tail mir vssa vbn vcm iota vdda}
-set index 0
-foreach net $nets {
-    set columnx($net) [expr {-10.5 - 1.4 * $index}]
-    set heights($net) {}
-    incr index
-}
+core::columns $nets -10.5 -1.4 columnx heights
 set ends [array get columnx]
 
 # The strap that joins the dump node of both sources crosses the cell at

@@ -12,12 +12,7 @@ set axis $::core::axis
 # half on the left and the negative half on the right, and a supply
 # between each C_H net and its summing node
 set nets {chp vssa vgp outp platep vref sh shb rs rsb pre preb platen outn vgn vdda chn}
-set index 0
-foreach net $nets {
-    set columnx($net) [expr {172.0 + 1.4 * $index}]
-    set heights($net) {}
-    incr index
-}
+core::columns $nets 172.0 1.4 columnx heights
 set ends [array get columnx]
 
 # C_H: 6 x 4 units of 23.45 um, the middle 2 x 4 active and a ring of dummies

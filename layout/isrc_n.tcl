@@ -5,12 +5,7 @@ load isrc_n
 
 # Metal4 columns on the left, one a net, dump outermost to meet the strap
 set nets {vssa s1 xn chn vbn vcn snh snd dump}
-set index 0
-foreach net $nets {
-    set columnx($net) [expr {-20.0 - 1.4 * $index}]
-    set heights($net) {}
-    incr index
-}
+core::columns $nets -20.0 -1.4 columnx heights
 set ends [array get columnx]
 set dummy {{vssa vssa} {vssa}}
 

@@ -5,12 +5,7 @@ load isrc_p
 
 # Metal4 columns on the left, one a net
 set nets {vdda s1 xp chp vbp vcp sph spd}
-set index 0
-foreach net $nets {
-    set columnx($net) [expr {-14.0 - 1.4 * $index}]
-    set heights($net) {}
-    incr index
-}
+core::columns $nets -14.0 -1.4 columnx heights
 set ends [array get columnx]
 set dummy {{vdda vdda} {vdda}}
 

@@ -5,12 +5,7 @@ load pair_drivers
 
 # Metal4 columns on the left, one a net
 set nets {vssa vswp vdda vswn sph spd snh snd wph wpd wnh wnd}
-set index 0
-foreach net $nets {
-    set columnx($net) [expr {-9.0 - 1.4 * $index}]
-    set heights($net) {}
-    incr index
-}
+core::columns $nets -9.0 -1.4 columnx heights
 
 # NMOS rows in one p+ ring
 set sink [core::row nmos 0 0 1.5 0.13 [list \

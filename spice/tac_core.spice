@@ -1,4 +1,4 @@
-* tac_core: pair drivers, current sources, integrator and OTA (the drawn core)
+* tac_core: pair drivers, current sources, dump regulator, integrator and OTA (the drawn core)
 .subckt tac_core vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn
 xdrivers wph wpd wnh wnd vdda vssa vswp vswn sph spd snh snd pair_drivers
 xsource vdda vssa vbp vcp sph spd chp dump isrc_p

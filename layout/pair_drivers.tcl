@@ -3,8 +3,9 @@
 cellname create pair_drivers
 load pair_drivers
 
-# Metal4 columns on the left, one a net
-set nets {vssa vswp vdda vswn sph spd snh snd wph wpd wnh wnd}
+# Metal4 columns on the left, one a net, the two window polarities kept
+# apart by the rails (wph wnd spd snh against sph snd wpd wnh)
+set nets {wph wnd spd snh vssa vswp vdda vswn sph snd wpd wnh}
 core::columns $nets -9.0 -1.4 columnx heights
 
 # NMOS rows in one p+ ring

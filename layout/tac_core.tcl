@@ -65,10 +65,13 @@ if {[tcl::mathfunc::max {*}$dumpy] - [tcl::mathfunc::min {*}$dumpy] > 0.001} {
 }
 core::hwire 3 [tcl::mathfunc::min {*}$dumpx] [tcl::mathfunc::max {*}$dumpx] [lindex $dumpy 0] 0.6
 
-# channel lines, one a net, the supplies wider
+# channel lines, one a net, the supplies wider. The window nets come in two
+# groups of one polarity, spd snh wph wnd and sph snd wpd wnh, with vdda
+# between them, so no line runs beside its complement; chp and chn sit apart
+# with vref between them.
 set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}
-set order {vssa vdda sph spd snh snd chp chn vref sh shb pre preb rs rsb
-           wph wpd wnh wnd vswp vswn vbp vcp vbn vcn vcm iota}
+set order {vssa spd snh wph wnd vdda sph snd wpd wnh vswp chp vref chn vswn
+           sh shb pre preb rs rsb vbp vcp vbn vcn vcm iota}
 set y 198.0
 foreach net $order {
     set width [expr {$net in {vdda vssa} ? 2.0 : 0.5}]

@@ -314,7 +314,7 @@ Drawing the core made the frame benches slower again: the extracted core has 346
 Error on the extracted core
 ---------------------------
 
-With the frame benches on the extracted core, the corrected error reads 43.4, 118.1, 43.9 and 27.5 ps at tt, ss_hot, ss_cold and ff_cold (``make check``), against 7.6 ps at tt and 17.8 ps at ss_hot on the schematic. The measured frames still lie on a line: at tt the 0.1, 0.5, 1.0, 1.4 and 1.8 ns frames read 97, 252, 440, 590 and 742, about 387 codes a nanosecond. The offset frame, a zero interval, reads 41 where that line gives 58, and at ss_hot 21 where it gives 65. So the extracted core loses charge on the shortest windows, and the two-point correction carries that into every interval. Two scratch runs of the zero bench on the extracted netlist point at the pulse at the steering switches:
+With the frame benches on the extracted core, and before the window nets were regrouped (next section), the corrected error read 43.4, 118.1, 43.9 and 27.5 ps at tt, ss_hot, ss_cold and ff_cold (``make check``), against 7.6 ps at tt and 17.8 ps at ss_hot on the schematic. The measured frames still lie on a line: at tt the 0.1, 0.5, 1.0, 1.4 and 1.8 ns frames read 97, 252, 440, 590 and 742, about 387 codes a nanosecond. The offset frame, a zero interval, reads 41 where that line gives 58, and at ss_hot 21 where it gives 65. So the extracted core loses charge on the shortest windows, and the two-point correction carries that into every interval. Two scratch runs of the zero bench on the extracted netlist point at the pulse at the steering switches:
 
 .. list-table::
    :header-rows: 1
@@ -329,3 +329,58 @@ With the frame benches on the extracted core, the corrected error reads 43.4, 11
      - 44 at ss_hot
 
 The pair-driver nets sph, spd, snh and snd carry 57 to 59 fF in the layout against the 10 fF estimated, and the switch node xp 45 fF against 5 fF, so the pulse that reaches the steering pair has other edges than on the schematic, and the zero-interval charge moves with the edge shape. The next steps are drivers placed beside the steering pair, with the pair-driver nets kept short and matched, and then a look at the finger handling before the next extraction.
+
+Window nets beside their complements
+------------------------------------
+
+The extraction showed why the pair-driver nets were heavy. In the channel and in the pair-driver columns each window net ran beside its complement: sph and spd were coupled by 19.3 fF, snh and snd by 17.4 fF, wph and wpd by 15.7 fF and wnh and wnd by 16.7 fF, and each edge saw that coupling twice. The channel lines and the pair-driver columns now come in two groups of one polarity (spd, snh, wph and wnd against sph, snd, wpd and wnh) with vdda and the other rails between them, and chp and chn sit apart with vref between them. The couplings fell to 8.1 fF (sph to spd) and 8.9 fF (snh to snd); what is left lies inside isrc_p and isrc_n. DRC and LVS pass (``signoff run signoff/tac_core.toml --only drc,lvs``).
+
+A scratch core bench, run with plain ngspice outside signoff and not committed, shows how the sampled output follows short intervals. The edge path (normal mode, q1 falling) drives the core with its bias block and both DAC arrays, in frames at 0, 0.1, 0.2, 0.5 and 1.0 ns. The table gives each short frame's distance from the line through the 0.5 and 1.0 ns frames, in LSB. The bench starts from an operating point in the reset phase, so its zero-interval frame follows a long reset, and it has no characterisation path. Its figures compare netlists with each other; they are not the converter's codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt: 0, 0.1, 0.2 ns
+     - ss_hot: 0, 0.1, 0.2 ns
+   * - drawn schematic, no wire loads
+     - -10.6, -7.3, -5.3
+     - -19.1, -10.4, -11.9
+   * - extracted, before the regrouping
+     - -39.1, -11.0, -7.2
+     - -67.0, -16.8, -12.0
+   * - extracted, nets regrouped (kept)
+     - -18.6, -9.3, -5.6
+     - -52.6, -10.8, -10.5
+   * - regrouped, sink pull-ups (PMOS on vswn) twice as wide
+     - -23.3, -9.3, -6.1
+     - -71.6, -17.5, -14.0
+   * - regrouped, sink pull-ups three times as wide
+     - -53.9, -12.4, -7.0
+     - -68.4, -22.7, -16.1
+   * - regrouped, the weak device of each pair driver three times as wide
+     - -29.0, -11.9, -6.9
+     - -66.3, -14.6, -12.9
+   * - schematic, the weak device of each pair driver three times as wide
+     - -16.3, -10.0, -6.9
+     - -27.2, -14.0, -14.2
+   * - regrouped, 1 pF (or 2 pF) from the dump to vssa
+     - -19.5, -9.9, -6.1
+     - -52.7, -10.9, -10.5
+   * - regrouped, wnh and wnd inverters in the edge path one size up
+     - -25.4, -13.1, -8.5
+     - -94.3, -13.6, -11.9
+   * - as above, and wph and wpd inverters one size up with their pre-drivers
+     - -41.9, -15.8, -9.8
+     - -97.4, -18.6, -14.4
+
+The regrouping halves the extra loss at tt and takes a fifth of it away at ss_hot. In the whole converter (``make check`` with the regrouped layout, extracted core) the corrected error now reads 19.4, 52.2, 15.3 and 15.7 ps at tt, ss_hot, ss_cold and ff_cold, so only ss_hot misses the row. The zero-interval code reads 57, 57, 87 and 44 (47 to 67 over the 16 mismatch samples at tt), the offset frame lies 5 codes (tt) and 19 codes (ss_hot) below the line through the 0.1 and 0.5 ns frames, and the step at tt reads 2.610 ps. The largest error at tt now falls at 0.5 ns (519.4 ps) and at ss_hot at 0.1 ns (152.2 ps). Every change that made the window edges faster or the pair drivers stronger read the zero interval lower, and a capacitor on the dump changed nothing, so the zero interval does not lose its charge because the pulse is too slow to reach full swing. Waveforms of the zero-interval frame at ss_hot show where it goes instead. On the schematic the dump moves by -70 to +25 mV as the sink pair switches 30 to 50 ps before the source pair. On the extracted core, snh reaches only 0.70 V against 0.86 V on the schematic (vswn is 0.80 V), so the sink's H switch barely conducts for a zero interval. So the charge follows the timing of the source pair against the sink pair, and of H against D within each pair, and the wire loads shift both. In an earlier form of the same bench, with an ideal window into inverters, 40 fF on xp and 22 fF on xn moved nothing (-17.8 against -18.4 LSB at 0.13 ns, schematic). 50 fF on each pair-driver output and 15 fF on each input gave the extracted core's loss on the schematic (-19.0 against -5.5 LSB at 0.18 ns). The next step is a run that records the currents into C_H+, C_H- and the dump through a zero-interval window at ss_hot, with the source and sink pairs timed apart, before any size changes again.
+
+What a frame costs on the extracted core
+----------------------------------------
+
+A profiled zero run at tt on the extracted core (``signoff sim signoff/kagtac.toml zero --corner tt --samples 0``, then the same deck with ``rusage all`` and every accepted timepoint written out) took 5,867 accepted and 1,691 rejected points and 25,338 iterations for 3.2 us, in 377 s. 319 s of that went on loading the devices, 12.6 ms an iteration, against about 9.4 ms on the schematic. The points are not more than on the schematic (5,951), so the extracted core costs more because of its devices alone. The whole converter holds 1,049 MOSFETs: 378 in the edge path, 192 in the logic's drivers, 346 in the extracted core, 115 in the ADC and 18 in the bias block.
+
+Per cclk cycle the run takes 55 to 72 points while the converter idles and 226 to 265 while it converts. In a conversion cycle about 70 points fall in the 0.35 ns after the rising edge, where the logic's new trial bit leaves through the drivers to the DAC switches at 1 to 6 ps steps, and 45 more while the DAC settles. About 60 points fall in the 0.4 ns after the falling edge, where the comparator fires, and 45 more while it regenerates, with another 30 at its decision. The zero bench spends about 890 points on the supply ramp and reset, 1,000 on the hold frame and 3,900 on the zero frame.
+
+From these figures, the measure bench (about 28,000 points at tt) needs about 1,500 s on the extracted core. Even at the schematic's cost per iteration it would need about 1,100 s, and 15 CPU minutes would need a cost of at most 7.4 ms an iteration. The 570 transistors of the edge path and the logic's drivers, which the architecture keeps at transistor level, are more than half of the converter's MOSFETs. No solver setting has passed the 0.5 LSB proof (see "Where the frame benches spend their time"). So the 15 minute limit on one run, and 150 minutes in all with 20 zero runs, cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors; it stays open.

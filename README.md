@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 21 to 69 codes over the corners on the extracted core. Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 44 to 87 codes over the corners on the extracted core. Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -56,19 +56,19 @@ The figures come from one `make check` run (`.ci/run` on a clean clone, `signoff
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
 |---|---|---|---|---|---|---|---|
-| error after two-point correction | at most 20 ps | 43.4 | 118.1 | 43.9 | 27.5 | measure (extracted core) | open |
-| step | 2.375 to 2.625 ps | 2.560 | - | - | - | measure (extracted core) | met |
-| code at 2.0 ns | at most 1022 | 818 | 742 | 746 | 907 | measure (extracted core) | met |
+| error after two-point correction | at most 20 ps | 19.4 | 52.2 | 15.3 | 15.7 | measure (extracted core) | open at ss_hot |
+| step | 2.375 to 2.625 ps | 2.610 | - | - | - | measure (extracted core) | met |
+| code at 2.0 ns | at most 1022 | 820 | 746 | 750 | 911 | measure (extracted core) | met |
 | frames with no valid code | 0 | 0 | 0 | 0 | 0 | measure (extracted core) | met |
-| settling at the sample | at most 0.5 LSB | 0.25 | 2.88 | 0.42 | 0.08 | measure (extracted core) | open |
+| settling at the sample | at most 0.5 LSB | 0.25 | 2.76 | 0.42 | 0.08 | measure (extracted core) | open |
 | supply power at 1 MS/s | at most 1000 uW | 813 | - | - | - | measure (extracted core) | met |
-| shift for 100 fF on the switch nodes | at most 5 ps | 0.67 | - | - | - | parasitic (extracted core) | met |
+| shift for 100 fF on the switch nodes | at most 5 ps | 0.08 | - | - | - | parasitic (extracted core) | met |
 | differential phase margin | at least 60 deg | 103.3 | 110.8 | 117.9 | 97.8 | loop (schematic) | met |
 | common-mode phase margin | at least 60 deg | 100.4 | 104.8 | 104.1 | 91.8 | loop (schematic) | met |
-| code at zero interval | 16 to 120 | 41 | 21 | 69 | 32 | zero (extracted core) | met |
-| code at zero interval, 16 mismatch samples | 16 to 120 | 17 to 56 | - | - | - | zero (extracted core) | met |
+| code at zero interval | 16 to 120 | 57 | 57 | 87 | 44 | zero (extracted core) | met |
+| code at zero interval, 16 mismatch samples | 16 to 120 | 47 to 67 | - | - | - | zero (extracted core) | met |
 | timing noise at 2 ns, estimate | at most 2 ps rms | 2.06 | - | - | - | noise (schematic) | open |
-| core settling, core alone | at most 0.5 LSB | 0.16 | 3.19 | 0.41 | 0.07 | core (extracted) | open |
+| core settling, core alone | at most 0.5 LSB | 0.15 | 3.16 | 0.39 | 0.08 | core (extracted) | open |
 | model, logic bench, reset test, flow | | not built | | | | | open |
 
 The project's own rows:
@@ -86,10 +86,10 @@ The project's own rows:
 | dump regulator phase margin | at least 60 deg | 71.2 | 72.1 | 65.1 | 70.8 | source (schematic) |
 | code with clk and no Q event | 1023 | 1023 | - | - | - | parasitic (extracted core) |
 | code with a Q event and no clk | 0 | 0 | - | - | - | parasitic (extracted core) |
-| code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 926 | range (extracted core) |
+| code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 930 | range (extracted core) |
 | error with q2 rising | at most 20 ps | 8.7 | - | - | - | measure_q2 (`make q2`, schematic, before the core was drawn) |
 
-On the schematic the same design reads an error of 7.6 ps at tt and 17.8 ps at ss_hot. The extracted core loses charge on the shortest windows, so its offset frame reads 17 codes (tt) to 44 codes (ss_hot) below the line through the measured frames, and the correction carries that into every interval. The design notes give the runs and the next steps. The measure bench at tt reads 143.4, 540.2, 1021.4, 1405.4 and 1794.6 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction.
+On the schematic the same design reads an error of 7.6 ps at tt and 17.8 ps at ss_hot. On the extracted core the offset frame, a zero interval, reads 5 codes (tt) to 19 codes (ss_hot) below the line through the 0.1 and 0.5 ns frames, and the correction carries that into every interval. Before the window nets were regrouped in the layout, so that no window net runs beside its complement, the same rows read 43.4, 118.1, 43.9 and 27.5 ps. The design notes give the runs and the next steps. The measure bench at tt reads 114.9, 519.4, 1007.5, 1401.6 and 1798.4 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction, and at ss_hot 152.2, 548.7, 1028.4, 1407.5 and 1786.7 ps.
 
 The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results, on the schematic before the dump regulator, are in the design notes.
 
@@ -105,7 +105,7 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
-In the `make check` run above it took 31 to 33 CPU minutes at each corner on the extracted core, with every core of an 8-core machine busy, against a plan of 15.
+In the `make check` run on 6cd671b, before the window nets were regrouped (a change of wires only), it took 31 to 33 CPU minutes at each corner on the extracted core, with every core of an 8-core machine busy, against a plan of 15.
 
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 

@@ -374,7 +374,7 @@ A scratch core bench, run with plain ngspice outside signoff and not committed, 
      - -41.9, -15.8, -9.8
      - -97.4, -18.6, -14.4
 
-The regrouping halves the extra loss at tt and takes a fifth of it away at ss_hot. In the whole converter (``make check`` with the regrouped layout, extracted core) the corrected error now reads 19.4, 52.2, 15.3 and 15.7 ps at tt, ss_hot, ss_cold and ff_cold, so only ss_hot misses the row. The zero-interval code reads 57, 57, 87 and 44 (47 to 67 over the 16 mismatch samples at tt), the offset frame lies 5 codes (tt) and 19 codes (ss_hot) below the line through the 0.1 and 0.5 ns frames, and the step at tt reads 2.610 ps. The largest error at tt now falls at 0.5 ns (519.4 ps) and at ss_hot at 0.1 ns (152.2 ps). Every change that made the window edges faster or the pair drivers stronger read the zero interval lower, and a capacitor on the dump changed nothing, so the zero interval does not lose its charge because the pulse is too slow to reach full swing. Waveforms of the zero-interval frame at ss_hot show where it goes instead. On the schematic the dump moves by -70 to +25 mV as the sink pair switches 30 to 50 ps before the source pair. On the extracted core, snh reaches only 0.70 V against 0.86 V on the schematic (vswn is 0.80 V), so the sink's H switch barely conducts for a zero interval. So the charge follows the timing of the source pair against the sink pair, and of H against D within each pair, and the wire loads shift both. In an earlier form of the same bench, with an ideal window into inverters, 40 fF on xp and 22 fF on xn moved nothing (-17.8 against -18.4 LSB at 0.13 ns, schematic). 50 fF on each pair-driver output and 15 fF on each input gave the extracted core's loss on the schematic (-19.0 against -5.5 LSB at 0.18 ns). The next step is a run that records the currents into C_H+, C_H- and the dump through a zero-interval window at ss_hot, with the source and sink pairs timed apart, before any size changes again.
+The regrouping halves the extra loss at tt and takes a fifth of it away at ss_hot. In the whole converter (``make check`` with the regrouped layout, extracted core) the corrected error now reads 19.4, 52.2, 15.3 and 15.7 ps at tt, ss_hot, ss_cold and ff_cold, so only ss_hot misses the row. The zero-interval code reads 57, 57, 87 and 44 (47 to 67 over the 16 mismatch samples at tt), the offset frame lies 5 codes (tt) and 19 codes (ss_hot) below the line through the 0.1 and 0.5 ns frames, and the step at tt reads 2.610 ps. The largest error at tt now falls at 0.5 ns (519.4 ps) and at ss_hot at 0.1 ns (152.2 ps). Every change that made the window edges faster or the pair drivers stronger read the zero interval lower, and a capacitor on the dump changed nothing, so the zero interval does not lose its charge because the pulse is too slow to reach full swing. Waveforms of the zero-interval frame at ss_hot show where it goes instead. On the schematic the dump moves by -70 to +30 mV as the sink pair switches 30 to 50 ps before the source pair. On the extracted core, snh reaches only 0.70 V against 0.86 V on the schematic (vswn is 0.80 V), so the sink's H switch barely conducts for a zero interval. So the charge follows the timing of the source pair against the sink pair, and of H against D within each pair, and the wire loads shift both. In an earlier form of the same bench, with an ideal window into inverters, 40 fF on xp and 22 fF on xn moved nothing (-17.8 against -18.4 LSB at 0.13 ns, schematic). 50 fF on each pair-driver output and 15 fF on each input gave the extracted core's loss on the schematic (-19.0 against -5.5 LSB at 0.18 ns). The next step is a run that records the currents into C_H+, C_H- and the dump through a zero-interval window at ss_hot, with the source and sink pairs timed apart, before any size changes again.
 
 What a frame costs on the extracted core
 ----------------------------------------

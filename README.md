@@ -111,7 +111,7 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores, the whole of `make check` took 47 minutes of wall time and 309 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run (an earlier clean-clone run of the same circuits gave the same figures). Most of the rise over the schematic comes from the extracted core, which hands every finger to the simulator as a device of its own (see the design notes).
+In `.ci/run` on a clean clone with 8 cores (f2ebb7b), the whole of `make check` took 55 minutes of wall time and 335 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run (a `make check` in the working tree on 13ef692, with the same circuits and layout, gave the same figures). The extracted core costs more than the schematic because of its devices alone; the design notes ("What a frame costs on the extracted core") show that the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

@@ -335,7 +335,7 @@ Window nets beside their complements
 
 The extraction showed why the pair-driver nets were heavy. In the channel and in the pair-driver columns each window net ran beside its complement: sph and spd were coupled by 19.3 fF, snh and snd by 17.4 fF, wph and wpd by 15.7 fF and wnh and wnd by 16.7 fF, and each edge saw that coupling twice. The channel lines and the pair-driver columns now come in two groups of one polarity (spd, snh, wph and wnd against sph, snd, wpd and wnh) with vdda and the other rails between them, and chp and chn sit apart with vref between them. The couplings fell to 8.1 fF (sph to spd) and 8.9 fF (snh to snd); what is left lies inside isrc_p and isrc_n. DRC and LVS pass (``signoff run signoff/tac_core.toml --only drc,lvs``).
 
-A scratch core bench, run with plain ngspice outside signoff and not committed, shows how the sampled output follows short intervals. The edge path (normal mode, q1 falling) drives the core with its bias block and both DAC arrays, in frames at 0, 0.1, 0.2, 0.5 and 1.0 ns. The table gives each short frame's distance from the line through the 0.5 and 1.0 ns frames, in LSB. The bench starts from an operating point in the reset phase, so its zero-interval frame follows a long reset, and it has no characterisation path. Its figures compare netlists with each other; they are not the converter's codes.
+A scratch core bench, run with plain ngspice outside signoff and not committed, shows how the sampled output follows short intervals. The edge path (normal mode, q1 falling) drives the core with its bias block and both DAC arrays, in frames at 0, 0.1, 0.2, 0.5 and 1.0 ns. The table gives each short frame's distance from the line through the 0.5 and 1.0 ns frames, in LSB. The bench starts from an operating point in the reset phase, so its zero-interval frame follows a long reset, and it has no characterisation path. At tt that operating point did not converge in any of the runs below, and ngspice found it with its transient start instead (its log says "source stepping failed", then "Transient op started"); at ss_hot it converged. Its figures compare netlists with each other; they are not the converter's codes.
 
 .. list-table::
    :header-rows: 1

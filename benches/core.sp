@@ -42,6 +42,9 @@ vtop top_src 0 pwl(0 0 {ta+1.5*tck} 0 {ta+1.5*tck+tr} {vdd} {ta+6*tck} {vdd} {ta
 + {tb+1.5*tck} 0 {tb+1.5*tck+tr} {vdd} {tb+6*tck} {vdd} {tb+6*tck+tr} 0)
 vtrk trk_src 0 pwl(0 0 {ta+1.5*tck} 0 {ta+1.5*tck+tr} {vdd} {ta+6.5*tck} {vdd} {ta+6.5*tck+tr} 0
 + {tb+1.5*tck} 0 {tb+1.5*tck+tr} {vdd} {tb+6.5*tck} {vdd} {tb+6.5*tck+tr} 0)
+* cmr high in the first half of reset cycles 7 to 14, from the start and in frame A
+vcmr cmr_src cmr_frame pulse(0 {vdd} {0.5*tck} {tr} {tr} {0.5*tck-tr} {tck} 8)
+vcmra cmr_frame 0 pulse(0 {vdd} {ta+7*tck} {tr} {tr} {0.5*tck-tr} {tck} 8)
 vlo lo_src 0 pwl(0 {vdd} {ta+1.5*tck} {vdd} {ta+1.5*tck+tr} 0 {ta+7*tck} 0 {ta+7*tck+tr} {vdd}
 + {tb+1.5*tck} {vdd} {tb+1.5*tck+tr} 0 {tb+7*tck} 0 {tb+7*tck+tr} {vdd})
 
@@ -58,6 +61,7 @@ xdb outb inb vddd 0 sg13g2_buf_8
 .ends phasedrv
 xsh sh_src sh shb vddd phasedrv
 xrs rs_src rs rsb vddd phasedrv
+xcmr cmr_src cmr cmrb vddd phasedrv
 xpre pre_src pre preb vddd phasedrv
 xtop top_src top topb vddd phasedrv
 xtrk trk_src trk trkb vddd phasedrv
@@ -72,14 +76,14 @@ xwnh wnh win vddd 0 sg13g2_inv_4
 xwnd wnd winb vddd 0 sg13g2_inv_4
 
 * The core and its next stage, the two DAC arrays
-xcore vdda 0 vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn tac_core
+xcore vdda 0 vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb cmr cmrb pre preb outp outn tac_core
 xdacp vdda 0 vref vcmd outp topp top topb trk trkb
 + 0 0 0 0 0 0 0 0 0 0 lo lo lo lo lo lo lo lo lo lo dac_array
 xdacn vdda 0 vref vcmd outn topn top topb trk trkb
 + 0 0 0 0 0 0 0 0 0 0 lo lo lo lo lo lo lo lo lo lo dac_array
 
 .control
-save outp outn
+save outp outn vcm
 let tend = tb + 6.2 * tck
 tran 0.5n $&tend
 let vout = v(outn) - v(outp)
@@ -100,5 +104,16 @@ let swing_lsb = (vs_b - vs_a) / lsb
 echo "settle_zero_lsb = $&settle_zero_lsb"
 echo "swing_lsb = $&swing_lsb"
 echo "settle_lsb = $&settle_lsb"
+
+* Output common mode against vcm just before rs opens, frames A and B
+let vcmo = (v(outp) + v(outn)) / 2 - v(vcm)
+let ea = ta - tck - 0.3n
+let eb = tb - tck - 0.3n
+meas tran cm_a find vcmo at=$&ea
+meas tran cm_b find vcmo at=$&eb
+let cm_offset_first_mv = cm_a * 1000
+let cm_offset_mv = cm_b * 1000
+echo "cm_offset_first_mv = $&cm_offset_first_mv"
+echo "cm_offset_mv = $&cm_offset_mv"
 .endc
 .end

@@ -5,7 +5,8 @@ edges: edge path window, skew and edge cases
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
 .include ../build/xschem/bias.spice
-.include ../build/xschem/pair_drivers.spice
+.include ../build/xschem/drivers_p.spice
+.include ../build/xschem/drivers_n.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
 .include ../build/xschem/dump_reg.spice
@@ -106,7 +107,8 @@ xlwlive wlive vssd cap_cmim w=2.6u l=2.6u
 * Pair drivers and the steering pairs they drive
 * C_H stands in for the integrator, reset to vcm through 1 kohm so that the
 * long windows of slots 5 and 6 do not pull the pairs out of saturation.
-xdrivers wph wpd wnh wnd vdda vssa vswp vswn sph spd snh snd pair_drivers
+xsource_drivers wph wpd vdda vssa vswp sph spd drivers_p
+xsink_drivers wnh wnd vssa vswn snh snd drivers_n
 xsource vdda vssa vbp vcp sph spd chp dump isrc_p
 xsink vdda vssa vbn vcn snh snd chn dump isrc_n
 xdump vdda vssa iota vbn vcm dump dump dump_reg
@@ -146,6 +148,8 @@ let rises_n = (u0 lt mid_n) and (u1 ge mid_n)
 let window = vector(16)
 let window_n = vector(16)
 let close = vector(16)
+let open_skew = vector(16)
+let close_skew = vector(16)
 let pulses = vector(16)
 let full = vector(16)
 foreach slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -159,6 +163,8 @@ foreach slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bottom = vecmin(v0 + 2 * (1 - inside))
   let top = vecmax(u0 * inside)
   let full[$slot] = (bottom lt swp_level + 0.1 * (vdd - swp_level)) and (top gt 0.9 * swn_level)
+  let open_skew[$slot] = (mean(falls * tc * inside) - mean(rises_n * tc_n * inside)) * (steps - 1) * 1e12
+  let close_skew[$slot] = (mean(rises * tc * inside) - mean(falls_n * tc_n * inside)) * (steps - 1) * 1e12
 end
 
 * Figures in ps
@@ -203,6 +209,15 @@ let value[11] = vecmax(abs(deviation))
 let slot_of[11] = 10
 let value[12] = window[14] - window[9] - 2300 * gain
 let slot_of[12] = 14
+
+* Source pair against sink pair at mid-swing, opening and closing, zero and 1.6 ns
+let skews = vector(4)
+let skews[0] = open_skew[9]
+let skews[1] = close_skew[9]
+let skews[2] = open_skew[12]
+let skews[3] = close_skew[12]
+let value[13] = vecmax(abs(skews))
+let slot_of[13] = 12
 
 * Make-before-break, as a share of each pair's swing
 meas tran p_open find v(sph) when v(sph)=v(spd) td=100n cross=1
@@ -258,7 +273,7 @@ let snh_close_ps = (snh_f2 - snh_f1) * 1e12
 * The short-high and second-edge cases also need the 1 ns case, and the
 * linearity figures need every slot they use.
 let index = 0
-foreach name window_1ns_ps skew_ps q2_rise_skew_ps short_high_ps second_edge_ps late_open_ps missing_q_ps offset_skew_ps slope_ps zero_window_ps zero_window_n_ps linearity_ps deviation_2p3_ps
+foreach name window_1ns_ps skew_ps q2_rise_skew_ps short_high_ps second_edge_ps late_open_ps missing_q_ps offset_skew_ps slope_ps zero_window_ps zero_window_n_ps linearity_ps deviation_2p3_ps pair_skew_ps
   let slot = slot_of[index]
   let good = (pulses[slot] eq 1) and full[slot]
   if (index eq 3) or (index eq 4)
@@ -280,6 +295,14 @@ end
 print p_open_share p_close_share n_open_share n_close_share
 print swp_open_fc swp_close_fc swn_open_fc swn_close_fc
 print sph_open_ps sph_close_ps snh_open_ps snh_close_ps
+let skew_open_zero_ps = skews[0]
+let skew_close_zero_ps = skews[1]
+let skew_open_slope_ps = skews[2]
+let skew_close_slope_ps = skews[3]
+echo "skew_open_zero_ps = $&skew_open_zero_ps"
+echo "skew_close_zero_ps = $&skew_close_zero_ps"
+echo "skew_open_slope_ps = $&skew_open_slope_ps"
+echo "skew_close_slope_ps = $&skew_close_slope_ps"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-kagtac OTA loop gain in the transfer configuration, with the integrator, bias and DAC arrays as built
+kagtac OTA loop gain in the transfer and reset configurations, with the integrator, bias and DAC arrays as built
 
 .param vdd=1.2
 .param dv=0
@@ -51,6 +51,29 @@ Vhop hop vssa {vdd/2+dv}
 Vhon hon vssa {vdd/2-dv}
 Lhop outp hop 1e12
 Lhon outn hon 1e12
+
+* Reset phase, a copy with its own bias: OTA in unity gain per side with C_H on
+* its inputs and the refresh capacitors on the outputs and ctl, the half of a
+* reset cycle with the most loop gain. DAC tracking is off and its top plates
+* are held at vcmd, so no node floats at the operating point.
+.subckt reset_loop vdda vssa vref rst hi lo hin outp outn
+Iref 0 iref 10u
+Rref iref 0 100meg
+Xbias vdda vssa iref rst vbp vcp vswp vbn vcn vswn vcm vcmd iota bias
+Xinteg vdda vssa chp chn vgp vgn outp outn vref hi lo hi lo lo hi integ
+Xota vdda vssa vgp vgn outp outn vcm iota lo hi ota
+Xdacp vdda vssa vref vcmd outp topp hi lo lo hi
++ lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi dac_array
+Xdacn vdda vssa vref vcmd outn topn hi lo lo hi
++ lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi dac_array
+Lhgp vgp hin 1e12
+Lhgn vgn hin 1e12
+Lhop outp hin 1e12
+Lhon outn hin 1e12
+.ends reset_loop
+Xr vdda vssa vref rst hi lo hin outp_r outn_r reset_loop
+Icmp_r vssa outp_r dc 0 ac 0
+Icmn_r vssa outn_r dc 0 ac 0
 
 .control
 * differential loop, voltage injection
@@ -146,6 +169,37 @@ end
 echo "a0_hi_db = $&ac5.a0_hi_db"
 echo "a0_lo_db = $&a0_lo_db"
 echo "a0_db = $&a0_db"
+
+* common-mode loop in reset, broken at ctl as above
+alter icmp_r acmag=1
+alter icmn_r acmag=1
+ac dec 20 10 1g
+let va = (v(outp_r) + v(outn_r)) / 2
+let ca = v(xr.xota.ctl)
+let cwire = @c.xr.xota.xcwc.c1[capacitance]
+set cwire = $&cwire
+alter c.xr.xota.xcwc.c1 capacitance = 10p
+ac dec 20 10 1g
+let vb = (v(outp_r) + v(outn_r)) / 2
+let cb = v(xr.xota.ctl)
+alter c.xr.xota.xcwc.c1 capacitance = $cwire
+let yk = j(2 * pi * frequency) * (10p - $cwire)
+let det = ac7.va * cb - vb * ac7.ca
+let ys = yk * cb * ac7.ca / (vb * ac7.ca - ac7.va * cb)
+let yout = 2 * (cb - ac7.ca) / det
+let gfb = 2 * (ac7.va - vb) / det
+let h = ac7.ca / ac7.va
+let tcm = (gfb + ys) * h / (yout - ys * h)
+let tcm_db = db(tcm)
+let tcm_ph = cph(tcm) * 180 / pi
+meas ac ugf_cm_reset when tcm_db=0 fall=last
+meas ac ph_cm_reset find tcm_ph at=ugf_cm_reset
+let pm_cm_reset_deg = 180 + ph_cm_reset
+let ugf_cm_reset_mhz = ugf_cm_reset / 1e6
+echo "pm_cm_reset_deg = $&pm_cm_reset_deg"
+echo "ugf_cm_reset_mhz = $&ugf_cm_reset_mhz"
+alter icmp_r acmag=0
+alter icmn_r acmag=0
 .endc
 
 .end

@@ -28,7 +28,14 @@ Rrs rsd rs 50
 Vrsb rsbd vssa pwl(0 0 500n 0 500.03n {vdd})
 Rrsb rsbd rsb 50
 
-Xota vdda_ota vssa vgp vgn outp outn vcm ibias rs rsb ota
+* CMFB refresh in the first half of each 62.5 ns cycle of the reset, the last one
+* ending half a cycle before reset opens
+Vcmr cmrd vssa pulse(0 {vdd} 0 30p 30p {31.25n-30p} 62.5n 8)
+Rcmr cmrd cmr 50
+Vcmrb cmrbd vssa pulse({vdd} 0 0 30p 30p {31.25n-30p} 62.5n 8)
+Rcmrb cmrbd cmrb 50
+
+Xota vdda_ota vssa vgp vgn outp outn vcm ibias cmr cmrb ota
 
 * p side: C_H through its switch, C_pre, C_F with its reset switch, DAC bottom plates
 XRhp vgp chp vssa rppd w=1e-6 l=5.53e-6 m=1 b=0
@@ -64,8 +71,8 @@ XPpren pren vssa cparasitic C=30f
 XPoutn outn vssa cparasitic C=94f
 XPdacn dacn vssa cparasitic C=215f
 
-* Start the outputs at vcm. The control node then sits at the refresh level, so the
-* sense capacitors begin with their steady-state charge.
+* Start the outputs at vcm. The refresh pulses of the reset then bring the sense
+* capacitors to their steady-state charge.
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control

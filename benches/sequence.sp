@@ -35,7 +35,7 @@ rwopen wopen_src wopen 50
 vwlive wlive_src vssd 0
 rwlive wlive_src wlive 50
 
-xdut vddd vssd cclk rst_n cmp wopen wlive arm sh shb rs rsb pre preb top topb trk trkb
+xdut vddd vssd cclk rst_n cmp wopen wlive arm sh shb rs rsb cmr cmrb pre preb top topb trk trkb
 + hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
 + clkc code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar_io
 
@@ -45,6 +45,8 @@ xl_sh sh vssd cap_cmim w=8.2u l=8.2u
 xl_shb shb vssd cap_cmim w=8.2u l=8.2u
 xl_rs rs vssd cap_cmim w=8.2u l=8.2u
 xl_rsb rsb vssd cap_cmim w=8.2u l=8.2u
+xl_cmr cmr vssd cap_cmim w=8.2u l=8.2u
+xl_cmrb cmrb vssd cap_cmim w=8.2u l=8.2u
 xl_pre pre vssd cap_cmim w=8.2u l=8.2u
 xl_preb preb vssd cap_cmim w=8.2u l=8.2u
 xl_top top vssd cap_cmim w=8.2u l=8.2u
@@ -86,7 +88,7 @@ xl_code0 code0 vssd cap_cmim w=2.58u l=2.58u
 xl_valid valid vssd cap_cmim w=2.58u l=2.58u
 
 .control
-save v(arm) v(sh) v(shb) v(rs) v(pre) v(top) v(trk) v(clkc) v(hi9) v(lo9) v(hi0) v(lo0) v(valid)
+save v(arm) v(sh) v(shb) v(rs) v(cmr) v(cmrb) v(pre) v(top) v(trk) v(clkc) v(hi9) v(lo9) v(hi0) v(lo0) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 20p 4.45u 0 1n
 
@@ -125,8 +127,24 @@ meas tran valid_rise when v(valid)=mid rise=1
 meas tran valid_fall when v(valid)=mid fall=1
 meas tran arm_rise3 when v(arm)=mid rise=2
 
+* CMFB refresh: a pulse in the first half of every reset cycle, also while
+* rst_n is low, the last one at 14.0. The ninth rise after frame 2 starts is
+* cycle 7 of frame 3, so transfer and arm carry none.
+let td_reset = 100n
+let td_hold = f - 1.75*c
+let td_frame = f - 1.25*c
+meas tran cmr_reset_rise when v(cmr)=mid rise=1 td=$&td_reset
+meas tran cmr_fall_hold when v(cmr)=mid fall=1 td=$&td_hold
+meas tran cmr_rise when v(cmr)=mid rise=1 td=$&td_frame
+meas tran cmr_fall when v(cmr)=mid fall=1 td=$&td_frame
+meas tran cmr_last_rise when v(cmr)=mid rise=8 td=$&td_frame
+meas tran cmr_last_fall when v(cmr)=mid fall=8 td=$&td_frame
+meas tran cmr_rise3 when v(cmr)=mid rise=9 td=$&td_frame
+meas tran cmrb_fall when v(cmrb)=mid fall=1 td=$&td_frame
+meas tran cmrb_rise when v(cmrb)=mid rise=1 td=$&td_frame
+
 * Offsets from the table in ns
-let off = vector(28)
+let off = vector(37)
 let off[0] = arm_rise - f
 let off[1] = arm_fall - (f + c)
 let off[2] = sh_fall_hold - (f - c/2)
@@ -155,6 +173,15 @@ let off[24] = lo0_fall - (f + 16*c)
 let off[25] = valid_rise - (f + 17*c)
 let off[26] = valid_fall - (f + 18*c)
 let off[27] = arm_rise3 - (f + 16*c)
+let off[28] = cmr_reset_rise - (f - 19*c)
+let off[29] = cmr_fall_hold - (f - 1.5*c)
+let off[30] = cmr_rise - (f + 7*c)
+let off[31] = cmr_fall - (f + 7.5*c)
+let off[32] = cmr_last_rise - (f + 14*c)
+let off[33] = cmr_last_fall - (f + 14.5*c)
+let off[34] = cmr_rise3 - (f + 23*c)
+let off[35] = cmrb_fall - (f + 7*c)
+let off[36] = cmrb_rise - (f + 7.5*c)
 let late = abs(off) gt 2n
 let timing_errors = floor(mean(late) * length(late) + 0.5)
 let worst_offset_ns = vecmax(abs(off)) * 1e9

@@ -6,7 +6,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.param vdd=1.2 on=1
+.param vdd=1.2 on=1 ch_offset=0
 
 vdda vdda 0 {vdd}
 iref 0 iref 10u
@@ -25,12 +25,14 @@ xsink vdda 0 vbn vcn snh snd chn dump isrc_n
 xdump vdda 0 iota vbn vcm sense dump dump_reg
 * Series break in the regulator loop, for its loop gain
 vbreak sense dump dc 0 ac 0
-vchp chp 0 {vdd/2}
-vchn chn 0 {vdd/2}
+* ch_offset moves both C_H plates off vdd/2 in common mode
+vchp chp 0 {vdd/2 + ch_offset}
+vchn chn 0 {vdd/2 + ch_offset}
 
-.csparam vdd={vdd}
+.csparam vdd={vdd} ch_offset={ch_offset}
 
 .control
+let vch = vdd / 2 + ch_offset
 op
 let isource_ua = i(vchp) * 1e6
 let isink_ua = -i(vchn) * 1e6
@@ -42,8 +44,8 @@ set xp_on = $&v(xsource.xp)
 set xn_on = $&v(xsink.xn)
 
 * Output resistance over the 77 mV top-plate swing of a 2.3 ns window
-alter vchp dc = $&vdd / 2 + 0.077
-alter vchn dc = $&vdd / 2 - 0.077
+alter vchp dc = $&vch + 0.077
+alter vchn dc = $&vch - 0.077
 op
 let rout_source_mohm = 0.077 / abs(i(vchp) * 1e6 - $isource)
 let rout_sink_mohm = 0.077 / abs(-i(vchn) * 1e6 - $isink)
@@ -51,8 +53,8 @@ echo "rout_source_mohm = $&rout_source_mohm"
 echo "rout_sink_mohm = $&rout_sink_mohm"
 
 * Switch nodes with the current in the dumps
-alter vchp dc = $&vdd / 2
-alter vchn dc = $&vdd / 2
+alter vchp dc = $&vch
+alter vchn dc = $&vch
 alterparam on = 0
 reset
 op

@@ -13,7 +13,7 @@ rq1 q1_src q1 50
 
 .control
 set xtrtol=4
-save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn
+save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xdut.outp xdut.outn xdut.vcm
 let tend = t0 + 2 * tf + 1.6 * tck
 * The print step only caps the timestep, which the edges set far lower
 tran 10n $&tend uic
@@ -33,5 +33,12 @@ echo "code = $&code"
 meas tran vsample find vout at=$&tsample
 let sample_lsb = 512 * (1 + vsample / 0.4)
 echo "sample_lsb = $&sample_lsb"
+
+* Output common mode against vcm at the end of the hold frame's reset
+let vcmout = (v(xdut.outp) + v(xdut.outn)) / 2 - v(xdut.vcm)
+let tcm = t0 + 15 * tck - 1n
+meas tran cm_offset find vcmout at=$&tcm
+let cm_offset_mv = cm_offset * 1000
+echo "cm_offset_mv = $&cm_offset_mv"
 .endc
 .end

@@ -94,19 +94,19 @@ N 1560 -490 1800 -490 {}
 
 T {C_F 0.635 pF in 13 units sets the 2.5 ps step at tt
 with every gain term. Bottom plate on the output} 1070 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1070 -380 0 0 {name=CFP1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1175 -380 0 0 {name=CFP2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 -380 0 0 {name=CFP3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1385 -380 0 0 {name=CFP4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1490 -380 0 0 {name=CFP5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1595 -380 0 0 {name=CFP6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1700 -380 0 0 {name=CFP7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1070 -240 0 0 {name=CFP8 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1175 -240 0 0 {name=CFP9 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 -240 0 0 {name=CFP10 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1385 -240 0 0 {name=CFP11 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1490 -240 0 0 {name=CFP12 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1595 -240 0 0 {name=CFP13 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1070 -380 0 0 {name=CFP1 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1175 -380 0 0 {name=CFP2 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 -380 0 0 {name=CFP3 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1385 -380 0 0 {name=CFP4 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1490 -380 0 0 {name=CFP5 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1595 -380 0 0 {name=CFP6 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -380 0 0 {name=CFP7 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1070 -240 0 0 {name=CFP8 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1175 -240 0 0 {name=CFP9 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 -240 0 0 {name=CFP10 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1385 -240 0 0 {name=CFP11 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1490 -240 0 0 {name=CFP12 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1595 -240 0 0 {name=CFP13 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
 N 1000 -410 1070 -410 {}
 N 1070 -410 1175 -410 {}
 N 1175 -410 1280 -410 {}
@@ -136,13 +136,13 @@ N 1595 -210 1800 -210 {}
 
 T {C_pre 0.342 pF = 0.539 C_F steps the output to 40 LSB below code 0,
 and the window skew (265 ps at tt) lifts a zero interval clear of it} 1070 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1070 120 0 0 {name=CPP1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1175 120 0 0 {name=CPP2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 120 0 0 {name=CPP3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1385 120 0 0 {name=CPP4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1490 120 0 0 {name=CPP5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1595 120 0 0 {name=CPP6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1700 120 0 0 {name=CPP7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1070 120 0 0 {name=CPP1 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1175 120 0 0 {name=CPP2 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 120 0 0 {name=CPP3 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1385 120 0 0 {name=CPP4 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1490 120 0 0 {name=CPP5 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1595 120 0 0 {name=CPP6 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 120 0 0 {name=CPP7 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
 N 1000 90 1070 90 {}
 N 1070 90 1175 90 {}
 N 1175 90 1280 90 {}
@@ -247,19 +247,19 @@ N 2580 -490 2240 -490 {}
 N 2240 -490 2000 -490 {}
 
 T {C_F, N side} 2730 -180 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2730 -380 0 1 {name=CFN1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2625 -380 0 1 {name=CFN2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2520 -380 0 1 {name=CFN3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2415 -380 0 1 {name=CFN4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2310 -380 0 1 {name=CFN5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2205 -380 0 1 {name=CFN6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2100 -380 0 1 {name=CFN7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2730 -240 0 1 {name=CFN8 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2625 -240 0 1 {name=CFN9 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2520 -240 0 1 {name=CFN10 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2415 -240 0 1 {name=CFN11 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2310 -240 0 1 {name=CFN12 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2205 -240 0 1 {name=CFN13 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2730 -380 0 1 {name=CFN1 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2625 -380 0 1 {name=CFN2 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 -380 0 1 {name=CFN3 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2415 -380 0 1 {name=CFN4 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2310 -380 0 1 {name=CFN5 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2205 -380 0 1 {name=CFN6 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -380 0 1 {name=CFN7 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2730 -240 0 1 {name=CFN8 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2625 -240 0 1 {name=CFN9 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 -240 0 1 {name=CFN10 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2415 -240 0 1 {name=CFN11 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2310 -240 0 1 {name=CFN12 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2205 -240 0 1 {name=CFN13 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
 N 2800 -410 2730 -410 {}
 N 2730 -410 2625 -410 {}
 N 2625 -410 2520 -410 {}
@@ -288,13 +288,13 @@ N 2310 -210 2205 -210 {}
 N 2205 -210 2000 -210 {}
 
 T {C_pre, N side} 2730 20 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2730 120 0 1 {name=CPN1 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2625 120 0 1 {name=CPN2 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2520 120 0 1 {name=CPN3 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2415 120 0 1 {name=CPN4 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2310 120 0 1 {name=CPN5 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2205 120 0 1 {name=CPN6 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2100 120 0 1 {name=CPN7 model=cap_cmim w=5.69u l=5.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2730 120 0 1 {name=CPN1 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2625 120 0 1 {name=CPN2 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 120 0 1 {name=CPN3 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2415 120 0 1 {name=CPN4 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2310 120 0 1 {name=CPN5 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2205 120 0 1 {name=CPN6 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 120 0 1 {name=CPN7 model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
 N 2800 90 2730 90 {}
 N 2730 90 2625 90 {}
 N 2625 90 2520 90 {}

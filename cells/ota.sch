@@ -12,8 +12,8 @@ C {opin.sym} 2680 -720 0 0 {name=p5 lab=outp}
 C {opin.sym} 3520 -720 0 1 {name=p6 lab=outn}
 C {ipin.sym} 2580 360 0 0 {name=p7 lab=vcm}
 C {iopin.sym} 100 -980 0 1 {name=p8 lab=ibias}
-C {ipin.sym} 3000 1000 0 0 {name=p9 lab=rs}
-C {ipin.sym} 1920 450 0 0 {name=p10 lab=rsb}
+C {ipin.sym} 3000 1000 0 0 {name=p9 lab=cmr}
+C {ipin.sym} 1920 450 0 0 {name=p10 lab=cmrb}
 
 T {Folded-cascode OTA with gain-boosted cascodes and switched-capacitor CMFB} 20 -1440 0 0 0.5 0.5 {}
 N 20 -1200 200 -1200 {}
@@ -660,6 +660,8 @@ N 1520 830 1500 830 {}
 N 1500 830 1500 1200 {}
 
 T {Common-mode feedback} 1940 200 0 0 0.4 0.4 {}
+T {cmr puts CR on vcm and vcr for the first half of every reset cycle, which gives
+the loop a DC path in reset. In transfer CR stays on the outputs and ctl.} 1940 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 450 0 0 {name=MSOPN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -672,7 +674,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {twice the NMOS width} 2170 375 0 0 0.2 0.2 {}
 N 2300 450 2340 450 {}
-C {lab_pin.sym} 2340 450 0 1 {name=l82 lab=rs}
+C {lab_pin.sym} 2340 450 0 1 {name=l82 lab=cmr}
 N 2260 450 2190 450 {}
 C {lab_pin.sym} 2190 450 0 0 {name=l83 lab=vdda}
 N 1940 420 2000 420 {}
@@ -685,7 +687,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {long channel, mid-rail at ss_cold} 2640 375 0 0 0.2 0.2 {}
 N 2460 450 2420 450 {}
-C {lab_pin.sym} 2420 450 0 0 {name=l85 lab=rs}
+C {lab_pin.sym} 2420 450 0 0 {name=l85 lab=cmr}
 N 2500 450 2570 450 {}
 C {lab_pin.sym} 2570 450 0 1 {name=l86 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2780 450 2 0 {name=MSVPP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -693,7 +695,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {twice the NMOS width} 2890 445 0 0 0.2 0.2 {}
 N 2800 450 2840 450 {}
-C {lab_pin.sym} 2840 450 0 1 {name=l87 lab=rsb}
+C {lab_pin.sym} 2840 450 0 1 {name=l87 lab=cmrb}
 N 2760 450 2690 450 {}
 C {lab_pin.sym} 2690 450 0 0 {name=l88 lab=vdda}
 N 2500 420 2630 420 {}
@@ -714,25 +716,26 @@ N 2380 615 2380 640 {}
 C {lab_wire.sym} 2380 615 0 0 {name=l90 lab=crpb}
 N 2000 640 2380 640 {}
 N 2380 640 2760 640 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 700 0 0 {name=MSCP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 700 0 0 {name=MSCP l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
 T {NMOS only near 0.35 V, small
 for low gate leakage} 2100 720 0 0 0.2 0.2 {}
 N 2000 640 2000 670 {}
 N 1960 700 1920 700 {}
-C {lab_pin.sym} 1920 700 0 0 {name=l91 lab=rsb}
+C {lab_pin.sym} 1920 700 0 0 {name=l91 lab=cmrb}
 N 2000 700 2070 700 {}
 C {lab_pin.sym} 2070 700 0 1 {name=l92 lab=vssa}
 N 2000 730 2000 800 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 700 2 1 {name=MSBP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 700 2 1 {name=MSBP l=0.5u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {NMOS only near 0.35 V, small
-for low gate leakage} 2450 715 0 0 0.2 0.2 {}
+as=0.476p ad=0.476p ps=3.48u pd=3.48u}
+T {NMOS only near 0.35 V, twice MSC,
+so the charge it leaves on CR cancels
+what MSC takes from ctl} 2450 715 0 0 0.2 0.2 {}
 N 2760 640 2760 670 {}
 N 2720 700 2680 700 {}
-C {lab_pin.sym} 2680 700 0 0 {name=l93 lab=rs}
+C {lab_pin.sym} 2680 700 0 0 {name=l93 lab=cmr}
 N 2760 700 2830 700 {}
 C {lab_pin.sym} 2830 700 0 1 {name=l94 lab=vssa}
 N 2760 730 2760 770 {}
@@ -745,34 +748,18 @@ N 3100 800 3250 800 {}
 N 3250 800 4200 800 {}
 C {lab_wire.sym} 2500 800 0 0 {name=l96 lab=ctl}
 C {sg13g2_pr/cap_cmim.sym} 2950 740 0 0 {name=CSP model=cap_cmim w=8.15e-6 l=8.15e-6 m=1 spiceprefix=X}
-T {0.1 pF, half of CR so the refresh
-moves it by two thirds a frame} 2880 600 0 0 0.2 0.2 {}
+T {0.1 pF, half of CR so each refresh
+moves it by two thirds} 2880 600 0 0 0.2 0.2 {}
 N 2950 770 2950 800 {}
 N 2950 710 2950 680 {}
 C {lab_pin.sym} 2950 680 0 0 {name=l97 lab=outp}
-C {sg13g2_pr/rppd.sym} 3100 880 0 0 {name=RA w=0.5e-6 l=48e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-T {25 k, weak beside the CM loop} 3270 880 0 0 0.2 0.2 {}
-N 3100 800 3100 850 {}
-N 3100 910 3100 940 {}
-N 3100 940 3100 970 {}
-C {lab_wire.sym} 3100 940 0 0 {name=l98 lab=anc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1000 0 0 {name=MA l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {ties ctl to the replica level in reset, so every
-reset leaves the sense caps in the same state} 3200 1030 0 0 0.2 0.2 {}
-N 3060 1000 3000 1000 {}
-N 3100 1000 3170 1000 {}
-C {lab_pin.sym} 3170 1000 0 1 {name=l99 lab=vssa}
-N 3100 1030 3100 1070 {}
-C {lab_pin.sym} 3100 1070 0 0 {name=l100 lab=vcr}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 4220 450 0 1 {name=MSONN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {long channel, mid-rail at ss_cold} 4250 375 0 1 0.2 0.2 {}
 N 4240 450 4280 450 {}
-C {lab_pin.sym} 4280 450 0 1 {name=l101 lab=rsb}
+C {lab_pin.sym} 4280 450 0 1 {name=l101 lab=cmrb}
 N 4200 450 4130 450 {}
 C {lab_pin.sym} 4130 450 0 0 {name=l102 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3920 450 2 1 {name=MSONP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -780,7 +767,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {twice the NMOS width} 4030 375 0 1 0.2 0.2 {}
 N 3900 450 3860 450 {}
-C {lab_pin.sym} 3860 450 0 0 {name=l103 lab=rs}
+C {lab_pin.sym} 3860 450 0 0 {name=l103 lab=cmr}
 N 3940 450 4010 450 {}
 C {lab_pin.sym} 4010 450 0 1 {name=l104 lab=vdda}
 N 4260 420 4200 420 {}
@@ -793,7 +780,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {long channel, mid-rail at ss_cold} 3560 375 0 1 0.2 0.2 {}
 N 3740 450 3780 450 {}
-C {lab_pin.sym} 3780 450 0 1 {name=l106 lab=rs}
+C {lab_pin.sym} 3780 450 0 1 {name=l106 lab=cmr}
 N 3700 450 3630 450 {}
 C {lab_pin.sym} 3630 450 0 0 {name=l107 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3420 450 2 1 {name=MSVNP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -801,7 +788,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {twice the NMOS width} 3310 445 0 1 0.2 0.2 {}
 N 3400 450 3360 450 {}
-C {lab_pin.sym} 3360 450 0 0 {name=l108 lab=rsb}
+C {lab_pin.sym} 3360 450 0 0 {name=l108 lab=cmrb}
 N 3440 450 3510 450 {}
 C {lab_pin.sym} 3510 450 0 1 {name=l109 lab=vdda}
 N 3700 420 3570 420 {}
@@ -823,32 +810,33 @@ N 3820 615 3820 640 {}
 C {lab_wire.sym} 3820 615 0 1 {name=l112 lab=crnb}
 N 4200 640 3820 640 {}
 N 3820 640 3440 640 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4220 700 0 1 {name=MSCN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4220 700 0 1 {name=MSCN l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
 T {NMOS only near 0.35 V, small
 for low gate leakage} 4100 720 0 1 0.2 0.2 {}
 N 4200 640 4200 670 {}
 N 4240 700 4280 700 {}
-C {lab_pin.sym} 4280 700 0 1 {name=l113 lab=rsb}
+C {lab_pin.sym} 4280 700 0 1 {name=l113 lab=cmrb}
 N 4200 700 4130 700 {}
 C {lab_pin.sym} 4130 700 0 0 {name=l114 lab=vssa}
 N 4200 730 4200 800 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3460 700 2 0 {name=MSBN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 700 2 0 {name=MSBN l=0.5u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {NMOS only near 0.35 V, small
-for low gate leakage} 3750 715 0 1 0.2 0.2 {}
+as=0.476p ad=0.476p ps=3.48u pd=3.48u}
+T {NMOS only near 0.35 V, twice MSC,
+so the charge it leaves on CR cancels
+what MSC takes from ctl} 3750 715 0 1 0.2 0.2 {}
 N 3440 640 3440 670 {}
 N 3480 700 3520 700 {}
-C {lab_pin.sym} 3520 700 0 1 {name=l115 lab=rs}
+C {lab_pin.sym} 3520 700 0 1 {name=l115 lab=cmr}
 N 3440 700 3370 700 {}
 C {lab_pin.sym} 3370 700 0 0 {name=l116 lab=vssa}
 N 3440 730 3440 770 {}
 C {lab_pin.sym} 3440 770 0 1 {name=l117 lab=vcr}
 C {sg13g2_pr/cap_cmim.sym} 3250 740 0 1 {name=CSN model=cap_cmim w=8.15e-6 l=8.15e-6 m=1 spiceprefix=X}
-T {0.1 pF, half of CR so the refresh
-moves it by two thirds a frame} 3320 600 0 1 0.2 0.2 {}
+T {0.1 pF, half of CR so each refresh
+moves it by two thirds} 3320 600 0 1 0.2 0.2 {}
 N 3250 770 3250 800 {}
 N 3250 710 3250 680 {}
 C {lab_pin.sym} 3250 680 0 1 {name=l118 lab=outn}

@@ -90,11 +90,11 @@ core::stack 3 5 149.0 2.0 152.0 5.0
 core::hwire 3 149.0 $columnx(vssa) 3.5 0.6
 lappend heights(vssa) 3.5
 
-# C_F and C_pre: 8 x 5 units of 5.69 um in columns P N N P N P P N, with a
+# C_F and C_pre: 8 x 5 units of 5.6 um in columns P N N P N P P N, with a
 # ring of dummies. Each half has its centroid on the middle column line and
 # one column at an edge. Every column has its top plates on one TopMetal2
 # strip and its bottom plates on two Metal4 lines beneath it.
-set unit [magic::gencell_makecell sg13g2::cap_cmim w 5.69 l 5.69]
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 5.6 l 5.6]
 set small 7.6
 set centrex 260.0
 set left [expr {$centrex - 4.5 * $small}]

@@ -78,10 +78,11 @@ proc ring {type x1 y1 x2 y2} {
 # Channel tracks: one Metal4 line per net, the two halves of a differential
 # pair sharing a line left and right of the centre. The inputs and outputs run
 # the full width side by side, so vssa shields flank them and both lines of a
-# pair see the same neighbours.
+# pair see the same neighbours. The refresh phases switch every reset cycle,
+# so they sit between the two supply tracks, away from vcm and vcr.
 array set tracks {
-    vssa 0 vdda 1 ibias 2 vbn 3 vrn 4 xp 5 rs 6 rsb 7 vcm 8 vcr 9
-    rq 10 rt 11 rs2 12 anc 13 tail 14 inp 16 inn 17
+    vssa 0 cmr 1 cmrb 2 vdda 3 ibias 4 vbn 5 vrn 6 xp 7 vcm 8 vcr 9
+    rq 10 rt 11 rs2 12 tail 14 inp 16 inn 17
     foldp 19 foldn 19 srcp 20 srcn 20 gpp 21 gpn 21 gnp 22 gnn 22
     tnp 23 tnn 23 dnp 24 dnn 24 tpp 25 tpn 25 dpp 26 dpn 26 app 27 apn 27
     outp 29 outn 30 ctl 32 crpt 33 crnt 33 crpb 34 crnb 34
@@ -276,12 +277,19 @@ foreach {name y1} [list vssa 0 vdda [expr {$height - $rail}]] {
     port make
 }
 
-# Signal pins on the left edge, each a Metal2 stub dropped from its track
-foreach name {inp inn outp outn vcm ibias rs rsb} {
+# Signal pins on the left edge, each a Metal2 stub dropped from its track.
+# The refresh phases leave on the right edge, away from vcm and ibias.
+foreach name {inp inn outp outn vcm ibias} {
     set y [track $name]
     pin $name metal2 0 [expr {$y - 0.15}] 1.2 [expr {$y + 0.15}]
     stack 0.9 $y 2 4
     lappend span($name) 0.9
+}
+foreach name {cmr cmrb} {
+    set y [track $name]
+    pin $name metal2 [expr {$width - 1.2}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    stack [expr {$width - 0.9}] $y 2 4
+    lappend span($name) [expr {$width - 0.9}]
 }
 
 # Bottom row: input pair in the centre, bias devices beside it
@@ -301,7 +309,6 @@ set left [place_row bottom -1 [expr {$centre - $half_pair - $ring_gap}] {
 set right [place_row bottom 1 [expr {$centre + $half_pair + $ring_gap}] {
     MRN2 nmos 4.8 0.5 1
     MRN3 nmos 1.2 1.0 1
-    MA nmos 1.0 0.5 1
 }]
 set bottom_centre [expr {max($centre - $left, $right - $centre)}]
 set bottom_left [expr {$centre - $bottom_centre - $ring_gap}]
@@ -318,8 +325,8 @@ set side_left [place_row bottom -1 $bottom_left {
     MAP2P nmos 2.0 2.0 1
     MSOPN nmos 2.0 1.0 1
     MSVPN nmos 2.0 1.0 1
-    MSCP nmos 1.0 0.5 1
-    MSBP nmos 1.0 0.5 1
+    MSCP nmos 0.7 0.5 1
+    MSBP nmos 1.4 0.5 1
 }]
 set side_right [place_row bottom 1 $bottom_right {
     MN2N nmos 4.8 0.5 12
@@ -331,8 +338,8 @@ set side_right [place_row bottom 1 $bottom_right {
     MAP2N nmos 2.0 2.0 1
     MSONN nmos 2.0 1.0 1
     MSVNN nmos 2.0 1.0 1
-    MSCN nmos 1.0 0.5 1
-    MSBN nmos 1.0 0.5 1
+    MSCN nmos 0.7 0.5 1
+    MSBN nmos 1.4 0.5 1
 }]
 
 # Top row centre: tail source as two stacked 12-finger halves, PMOS bias to
@@ -357,7 +364,7 @@ set left [place_row top -1 [expr {$centre - $half_tail - $ring_gap}] {
 set res_pitch 1.5
 set res_x0 [expr {$centre + $half_tail + $ring_gap + 0.45}]
 set index 0
-foreach {name l} {RA1 16 RA2 16 RA3 16 RBN1 14.5 RBN2 14.5 RBP1 9.5 RBP2 9.5} {
+foreach {name l} {RBN1 14.5 RBN2 14.5 RBP1 9.5 RBP2 9.5} {
     set x [expr {$res_x0 + $index * $res_pitch}]
     set y [expr {$top_bottom + $l / 2.0 + 0.61}]
     set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $l bar 0 guard 0]
@@ -442,7 +449,7 @@ rect nwell [expr {$top_left - 1.5}] [expr {$ring_low - 0.3}] [expr {[lindex $bia
 set tail_ring [group_ring psc [expr {$centre - $half_tail}] [expr {$centre + $half_tail}] \
     $ring_low [expr {$tail_high + $tail_w / 2.0 + 0.37 + 1.2}]]
 set res_ring [group_ring psc [expr {$res_x0 - 0.45}] $right $ring_low \
-    [expr {$top_bottom + 16.0 + 1.22 + 1.2}]]
+    [expr {$top_bottom + 14.5 + 1.22 + 1.2}]]
 set load_ring_left [group_ring psc [expr {$pmos_left - $ring_gap}] $load_left $ring_low \
     [expr {$top_bottom + 4.74 + 1.2}]]
 set load_ring_right [group_ring psc [expr {$pmos_right + $ring_gap}] $load_right $ring_low \
@@ -555,12 +562,8 @@ proc link {from to end} {
     lassign [head $to $end] x2
     hwire metal2 $x1 $x2 $y 0.37
 }
-link RA1 RA2 top
-link RA2 RA3 bottom
 link RBN1 RBN2 top
 link RBP1 RBP2 bottom
-drop {*}[head RA1 bottom] 2 ctl
-drop {*}[head RA3 top] 2 anc
 drop {*}[head RBN1 bottom] 2 vrn
 drop {*}[head RBP2 top] 2 xp
 lassign [head RBN2 bottom] x y
@@ -632,9 +635,6 @@ term MRN2 s rs2
 gate MRN3 vcr
 term MRN3 d rs2
 rail MRN3
-gate MA rs
-term MA d anc
-term MA s vcr
 
 # Both halves of the folded cascode and its boosters
 foreach {side out fold src gp gn tn dn tp dp ap crt crb} {
@@ -700,22 +700,22 @@ foreach {out crt crb nmos_out pmos_out nmos_vcm pmos_vcm to_ctl to_vcr} {
     outp crpt crpb MSOPN MSOPP MSVPN MSVPP MSCP MSBP
     outn crnt crnb MSONN MSONP MSVNN MSVNP MSCN MSBN
 } {
-    gate $nmos_out rsb
+    gate $nmos_out cmrb
     term $nmos_out d $out
     term $nmos_out s $crt
-    gate $pmos_out rs
+    gate $pmos_out cmr
     term $pmos_out d $out
     term $pmos_out s $crt
-    gate $nmos_vcm rs
+    gate $nmos_vcm cmr
     term $nmos_vcm d vcm
     term $nmos_vcm s $crt
-    gate $pmos_vcm rsb
+    gate $pmos_vcm cmrb
     term $pmos_vcm d vcm
     term $pmos_vcm s $crt
-    gate $to_ctl rsb
+    gate $to_ctl cmrb
     term $to_ctl d $crb
     term $to_ctl s ctl
-    gate $to_vcr rs
+    gate $to_vcr cmr
     term $to_vcr d vcr
     term $to_vcr s $crb
 }

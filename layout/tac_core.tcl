@@ -17,12 +17,12 @@ proc core::write {cell} {
 # The OTA first, as its script keeps its state in global variables
 source layout/ota.tcl
 load ota
-foreach name {inp inn outp outn vcm ibias rs rsb vdda vssa} {
+foreach name {inp inn outp outn vcm ibias cmr cmrb vdda vssa} {
     findlabel $name
     set otapin($name) [box values]
 }
 
-set cells {pair_drivers isrc_p dump_reg isrc_n integ}
+set cells {isrc_p dump_reg isrc_n integ drivers_p drivers_n}
 foreach cell $cells {
     core::build $cell
     core::write $cell
@@ -31,17 +31,31 @@ foreach cell $cells {
 cellname create tac_core
 load tac_core
 
-# Placement: the integrator at the origin, the current sources, the dump
-# regulator between them and the drivers above its C_H array, a channel of
-# Metal3 lines above them, and the OTA right of the integrator with its
-# inputs level with the axis. The sources and the regulator sit at heights
-# that put their dump pins on one line.
+# Placement: the integrator at the origin, the current sources with the dump
+# regulator between them above its C_H array, a channel of Metal3 lines
+# above them, and the OTA right of the integrator with its inputs level with
+# the axis. The sources and the regulator sit at heights that put their dump
+# pins on one line.
 lassign $otapin(inp) x1 y1 x2 y2
 lassign $otapin(inn) x1 low x2 high
 set otay [core::snap [expr {$core::axis - ($y1 + $y2 + $low + $high) / 4.0}]]
 array set origin [list integ {0 0} isrc_p {30 127.5} dump_reg {68.2 147.3} isrc_n {112 130} \
-                  pair_drivers {158 130} \
                   ota [list 318 $otay]]
+
+# Each driver cell sits on top of its pair, its west output column one step
+# east of the pair's rail riser and its bottom 2.1 um above the pair's pins,
+# which leaves room for the output lines below it.
+set drives {drivers_p isrc_p vdda spd sph drivers_n isrc_n vssa snd snh}
+foreach {cell pair rail west east} $drives {
+    lassign $origin($pair) px py
+    lassign [lindex $core::pins($pair,$rail) 0] level x1 y1 x2 y2
+    set railx [expr {($x1 + $x2) / 2.0 + $px}]
+    set low [expr {$y2 + $py - 0.3}]
+    lassign [lindex $core::pins($cell,$west) 0] level x1 y1 x2 y2
+    set origin($cell) [list [core::snap [expr {$railx + 1.4 - ($x1 + $x2) / 2.0}]] \
+                            [core::snap [expr {$low + 2.1 - $y1}]]]
+}
+
 foreach cell [concat $cells ota] {
     lassign $origin($cell) x y
     core::area $x $y $x $y
@@ -65,13 +79,39 @@ if {[tcl::mathfunc::max {*}$dumpy] - [tcl::mathfunc::min {*}$dumpy] > 0.001} {
 }
 core::hwire 3 [tcl::mathfunc::min {*}$dumpx] [tcl::mathfunc::max {*}$dumpx] [lindex $dumpy 0] 0.6
 
+# Driver outputs to the pair's gate pins on Metal3, the east one level with
+# the pin tops and the west one 1.8 um higher. A line on the pair's rail
+# riser runs between them, so the two never lie side by side.
+foreach {cell pair rail west east} $drives {
+    lassign $origin($cell) dx dy
+    lassign $origin($pair) px py
+    lassign [lindex $core::pins($pair,$rail) 0] level x1 y1 x2 y2
+    set railx [expr {($x1 + $x2) / 2.0 + $px}]
+    set low [expr {$y2 + $py - 0.3}]
+    foreach net [list $east $west] y [list $low [expr {$low + 1.8}]] {
+        lassign [lindex $core::pins($pair,$net) 0] level x1 y1 x2 y2
+        set from [expr {($x1 + $x2) / 2.0 + $px}]
+        core::vwire 4 $from [expr {$y2 + $py}] $y 0.6
+        core::dot 3 4 $from $y 0.4
+        lassign [lindex $core::pins($cell,$net) 0] level x1 y1 x2 y2
+        set to($net) [expr {($x1 + $x2) / 2.0 + $dx}]
+        core::hwire 3 $from $to($net) $y 0.4
+        core::dot 3 4 $to($net) $y 0.4
+        core::vwire 4 $to($net) $y [expr {$y1 + $dy}] 0.6
+        set pinx($net) $from
+    }
+    set y [expr {$low + 0.9}]
+    core::hwire 3 [expr {$pinx($west) + 0.7}] [expr {$to($east) - 0.7}] $y 0.4
+    core::dot 3 4 $railx $y 0.4
+}
+
 # channel lines, one a net, the supplies wider. The window nets come in two
-# groups of one polarity, spd snh wph wnd and sph snd wpd wnh, with vdda
-# between them, so no line runs beside its complement; chp and chn sit apart
-# with vref between them.
-set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb pre preb outp outn}
-set order {vssa spd snh wph wnd vdda sph snd wpd wnh vswp chp vref chn vswn
-           sh shb pre preb rs rsb vbp vcp vbn vcn vcm iota}
+# groups of one polarity, wph wnd and wpd wnh, with vdda between them, so no
+# line runs beside its complement; chp and chn sit apart with vref between
+# them.
+set ports {vdda vssa vbp vcp vswp vbn vcn vswn vcm iota vref wph wpd wnh wnd sh shb rs rsb cmr cmrb pre preb outp outn}
+set order {vssa wph wnd vdda wpd wnh vswp chp vref chn vswn
+           sh shb cmr cmrb pre preb rs rsb vbp vcp vbn vcn vcm iota}
 set y 198.0
 foreach net $order {
     set width [expr {$net in {vdda vssa} ? 2.0 : 0.5}]
@@ -119,8 +159,8 @@ foreach {pin net} {outp outp inp vgp inn vgn outn outn} {
     set jog [expr {$jog + 1.0}]
 }
 
-# The reset phases and bias pins west on Metal2, then up on Metal4 to the channel
-foreach {pin net} {rs rs rsb rsb vcm vcm ibias iota} {
+# The bias pins west on Metal2, then up on Metal4 to the channel
+foreach {pin net} {vcm vcm ibias iota} {
     lassign $otapin($pin) x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0 + $otay}]
     core::hwire 2 $jog [expr {$otax + ($x1 + $x2) / 2.0}] $y [expr {$y2 - $y1}]
@@ -142,6 +182,20 @@ foreach net {vssa vdda} offset {5.0 2.0} {
     core::vwire 4 $x $y1 [expr {$liney($net) + 0.5}] 2.0
     core::fill via3 [expr {$x - 0.8}] [expr {$liney($net) - 0.8}] [expr {$x + 0.8}] [expr {$liney($net) + 0.8}]
     lappend reach($net) [expr {$x + 1.0}]
+}
+
+# The refresh phases leave the OTA on its east side, past its rails, so
+# their edges in every reset cycle do not reach vcm and iota
+set east [expr {$otax + [lindex $otapin(vssa) 2] + 8.0}]
+foreach net {cmr cmrb} {
+    lassign $otapin($net) x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0 + $otay}]
+    core::hwire 2 [expr {$otax + ($x1 + $x2) / 2.0}] $east $y [expr {$y2 - $y1}]
+    core::dot 2 4 $east $y 0.4
+    core::vwire 4 $east $y [expr {$liney($net) + 0.3}] 0.4
+    core::dot 3 4 $east $liney($net) 0.4
+    lappend reach($net) $east
+    set east [expr {$east + 1.0}]
 }
 
 # lines from the left edge, where the ports are labelled, to the last pin

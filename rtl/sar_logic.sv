@@ -15,6 +15,7 @@ module sar_logic (
     output logic       arm,
     output logic       sh,
     output logic       rs,
+    output logic       cmr,
     output logic       pre,
     output logic       top,
     output logic       trk,
@@ -99,6 +100,20 @@ module sar_logic (
     assign pre = pre_p & pre_n;
     assign top = top_p & top_n;
     assign trk = trk_q;
+
+    // CMFB refresh
+    // cmr moves the refresh capacitors to vcm and vcr in the first half of
+    // every reset cycle, which gives the SC-CMFB a DC loop while rs is high.
+    // The enable changes only while cclk is low, and the last pulse ends at
+    // 14.5, half a cycle before rs opens. The enable is set in reset, so cmr
+    // follows cclk while rst_n is low and through the hold frame.
+    logic cmr_en;
+
+    always_ff @(negedge cclk or negedge run)
+        if (!run) cmr_en <= 1'b1;
+        else      cmr_en <= (!live || cycle >= 4'd6) && cycle <= 4'd13;
+
+    assign cmr = cmr_en & cclk;
 
     // Comparator clock
     // converting changes only on the rising edge, while ~cclk is low, so the

@@ -75,20 +75,24 @@ xcff clk_seen clk_seen_n clkd one armi vddd vssd sg13g2_dfrbp_1
 xqff q_seen q_seen_n qclk one armi vddd vssd sg13g2_dfrbp_1
 
 * Window gates
-* Q_N leads Q by one stage inside the flop, so w (from Q_N of the CLK flop and
-* Q of the Q flop) opens early and closes late, and wn opens late and closes
-* early. Every H switch takes its gate from w and every D switch from wn, which
-* makes each pair make-before-break on both edges. arm is not a gate input
-* because its reset clears clk_seen, and two-input gates keep the short
-* windows sharp.
+* w and wn are complements from gates of the two kinds. Each pair takes its H
+* gate from one of them and its D gate from the other, so the source and sink
+* pairs switch together, two stages after the window gates: the source H and
+* the sink D follow w, the sink H and the source D follow wn. Both pairs make
+* before they break through their drivers, whose off-going devices are weak.
+* w and wn drive only small inverters, because a loaded window gate shortens a
+* zero interval's window at ss_hot. arm is not a gate input because its reset
+* clears clk_seen.
 xw w clk_seen_n q_seen vddd vssd sg13g2_nor2_2
 xwn wn clk_seen q_seen_n vddd vssd sg13g2_nand2_2
-xwa wnh w vddd vssd sg13g2_inv_4
-xwna wnd wn vddd vssd sg13g2_inv_4
-xwp wp w vddd vssd sg13g2_inv_2
-xwnp wnp wn vddd vssd sg13g2_inv_2
-xwb wph wp vddd vssd sg13g2_inv_8
-xwnb wpd wnp vddd vssd sg13g2_inv_8
+xwa wa w vddd vssd sg13g2_inv_2
+xwb wb w vddd vssd sg13g2_inv_2
+xwna wna wn vddd vssd sg13g2_inv_2
+xwnb wnb wn vddd vssd sg13g2_inv_2
+xwph wph wa vddd vssd sg13g2_inv_8
+xwnd wnd wb vddd vssd sg13g2_inv_8
+xwnh wnh wna vddd vssd sg13g2_inv_8
+xwpd wpd wnb vddd vssd sg13g2_inv_8
 
 * Window flags for the logic
 * wlive is the window without arm, so the cclk edge that ends arm still reads
@@ -161,8 +165,10 @@ xc_q_seen q_seen vssd cparasitic c=3f
 xc_q_seen_n q_seen_n vssd cparasitic c=3f
 xc_w w vssd cparasitic c=3f
 xc_wn wn vssd cparasitic c=3f
-xc_wp wp vssd cparasitic c=3f
-xc_wnp wnp vssd cparasitic c=3f
+xc_wa wa vssd cparasitic c=3f
+xc_wb wb vssd cparasitic c=3f
+xc_wna wna vssd cparasitic c=3f
+xc_wnb wnb vssd cparasitic c=3f
 
 * The window nets run into the integrator core to the pair drivers
 xc_wph wph vssd cparasitic c=20f

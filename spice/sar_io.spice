@@ -6,7 +6,7 @@
 * close to the cclk edge that the frame table names.
 .model sar_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=10p
 
-.subckt sar_io vddd vssd cclk rst_n cmp wopen wlive arm sh shb rs rsb pre preb top topb trk trkb hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 clkc code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+.subckt sar_io vddd vssd cclk rst_n cmp wopen wlive arm sh shb rs rsb cmr cmrb pre preb top topb trk trkb hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 clkc code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 
 * Input buffers
 xin_cclk cclk_buf cclk vddd vssd sg13g2_buf_1
@@ -31,12 +31,12 @@ ain [cclk_buf rst_n_buf cmp_buf wopen_buf wlive_buf] [d_cclk d_rst_n d_cmp d_wop
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Sequencer and SAR register
-alogic [d_cclk d_rst_n d_cmp d_wopen d_wlive] [d_arm d_sh d_rs d_pre d_top d_trk d_clkc d_hi9 d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo9 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sar_logic_cosim
+alogic [d_cclk d_rst_n d_cmp d_wopen d_wlive] [d_arm d_sh d_rs d_cmr d_pre d_top d_trk d_clkc d_hi9 d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo9 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sar_logic_cosim
 
 * Digital to analog
 * The complements are inverted at the bridge, so a control and its complement leave
 * on the same instant and cross matched drivers.
-aphase [d_sh ~d_sh d_rs ~d_rs d_pre ~d_pre d_top ~d_top d_trk ~d_trk] [sh_in shb_in rs_in rsb_in pre_in preb_in top_in topb_in trk_in trkb_in] sar_out
+aphase [d_sh ~d_sh d_rs ~d_rs d_cmr ~d_cmr d_pre ~d_pre d_top ~d_top d_trk ~d_trk] [sh_in shb_in rs_in rsb_in cmr_in cmrb_in pre_in preb_in top_in topb_in trk_in trkb_in] sar_out
 abits [d_hi9 d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo9 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0] [hi9_in hi8_in hi7_in hi6_in hi5_in hi4_in hi3_in hi2_in hi1_in hi0_in lo9_in lo8_in lo7_in lo6_in lo5_in lo4_in lo3_in lo2_in lo1_in lo0_in] sar_out
 aflags [d_arm d_clkc d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] [arm_in clkc_in code9_in code8_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in valid_in] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
@@ -47,6 +47,8 @@ xdrv_sh sh sh_in vddd vssd sg13g2_buf_8
 xdrv_shb shb shb_in vddd vssd sg13g2_buf_8
 xdrv_rs rs rs_in vddd vssd sg13g2_buf_8
 xdrv_rsb rsb rsb_in vddd vssd sg13g2_buf_8
+xdrv_cmr cmr cmr_in vddd vssd sg13g2_buf_8
+xdrv_cmrb cmrb cmrb_in vddd vssd sg13g2_buf_8
 xdrv_pre pre pre_in vddd vssd sg13g2_buf_8
 xdrv_preb preb preb_in vddd vssd sg13g2_buf_8
 xdrv_top top top_in vddd vssd sg13g2_buf_8

@@ -3,7 +3,7 @@ package require Tcl 8.6
 package provide kagtac::correct 1.0
 
 namespace eval ::kagtac::correct {
-    namespace export step_ps time_ps worst_error read_figures frame_report
+    namespace export step_ps time_ps worst_error read_figures frame_report offset_line
     variable lsb_volts [expr {2 * 0.4 / 1024}]
 }
 
@@ -85,5 +85,15 @@ proc ::kagtac::correct::frame_report {figures vdd} {
     }
 
     dict create step_ps $step error_ps [worst_error $pairs] code_2ns [dict get $figures code_f9] \
-        missed_frames $missed settle_lsb $settle
+        missed_frames $missed settle_lsb $settle offset_line_lsb [offset_line $figures]
+}
+
+# Offset frame above the line through the 0.5 and 1.0 ns frames, in LSB of
+# the sampled output, so the figure resolves less than a code
+proc ::kagtac::correct::offset_line {figures} {
+    variable lsb_volts
+    set offset [dict get $figures vs_f2]
+    set half [dict get $figures vs_f5]
+    set one [dict get $figures vs_f6]
+    expr {($offset - (2.0 * $half - $one)) / $lsb_volts}
 }

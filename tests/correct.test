@@ -88,4 +88,30 @@ test read-empty {an empty log fails} -body {
     ::kagtac::correct::read_figures "" {code_f2}
 } -returnCodes error -match glob -result {*missing*}
 
+# Sampled outputs on a line of 400 LSB a nanosecond from 0.1 V at zero interval
+proc linear {offset_lsb} {
+    set lsb [expr {0.8 / 1024}]
+    frames vs_f2 [expr {0.1 + $offset_lsb * $lsb}] vs_f5 [expr {0.1 + 200 * $lsb}] vs_f6 [expr {0.1 + 400 * $lsb}]
+}
+
+test offset-line-on {an offset frame on the line reads zero} -body {
+    format %.3f [dict get [::kagtac::correct::frame_report [linear 0] 1.2] offset_line_lsb]
+} -result 0.000
+
+test offset-line-below {an offset frame 5 LSB low reads -5} -body {
+    format %.3f [::kagtac::correct::offset_line [linear -5]]
+} -result -5.000
+
+test offset-line-swapped {swapped 0.5 and 1.0 ns frames move the line by 600 LSB} -body {
+    set figures [linear 0]
+    set half [dict get $figures vs_f5]
+    dict set figures vs_f5 [dict get $figures vs_f6]
+    dict set figures vs_f6 $half
+    format %.1f [::kagtac::correct::offset_line $figures]
+} -result -600.0
+
+test offset-line-missing {a missing frame fails} -body {
+    ::kagtac::correct::offset_line [dict remove [linear 0] vs_f5]
+} -returnCodes error -match glob -result {*vs_f5*}
+
 cleanupTests

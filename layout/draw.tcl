@@ -359,3 +359,66 @@ proc core::flip {places half} {
     }
     return $result
 }
+
+# Switch drivers of one steering pair: a pull-down NMOS row on the rail low
+# in a p+ ring, and a pull-up PMOS row on the rail high in an n-well on that
+# rail, each with the H and D inverters side by side. size gives the width
+# per finger and the fingers of each row, and nets the Metal4 columns east
+# to west. The outputs leave at the bottom towards the pair with vssa
+# between them, the inputs and rails at the top.
+proc core::drivers {cell size nets low high hin din hout dout} {
+    cellname create $cell
+    load $cell
+    set length 0.13
+    lassign [dict get $size pulldown] downwidth downfingers
+    lassign [dict get $size pullup] upwidth upfingers
+
+    # The pull-up's south gate line lies on the pull-down's north one, so
+    # the two rows share it.
+    set downhalf [expr {$downwidth / 2.0}]
+    set uphalf [expr {$upwidth / 2.0}]
+    set upy [expr {$downhalf + 4.3 + $uphalf + 1.3}]
+    set downspan [expr {$downfingers * ($length + 0.38) + 3.4}]
+    set upspan [expr {$upfingers * ($length + 0.38) + 3.4}]
+
+    columns $nets [expr {-max($downspan, $upspan) - 2.5}] -1.4 columnx heights
+    set ends [array get columnx]
+
+    set pulldown [row nmos 0 0 $downwidth $length [list \
+        [list [alternate $low $hout $downfingers] [repeat $hin $downfingers]] \
+        [list [alternate $low $dout $downfingers] [repeat $din $downfingers]]] \
+        [list $hout {n 0} $low {n 1} $dout {n 2}] [list $hin n $din s] 2.0 1.0 $ends]
+    ring p [expr {-$downspan}] [expr {-$downhalf - 2.05}] $downspan [expr {$downhalf + 2.05}]
+
+    set pullup [row pmos 0 $upy $upwidth $length [list \
+        [list [alternate $high $hout $upfingers] [repeat $hin $upfingers]] \
+        [list [alternate $high $dout $upfingers] [repeat $din $upfingers]]] \
+        [list $hout {n 0} $high {n 1} $dout {n 2}] [list $hin s $din n] 2.0 1.0 $ends]
+    ring n [expr {-$upspan}] [expr {$upy - $uphalf - 2.05}] $upspan [expr {$upy + $uphalf + 2.05}]
+
+    collect [list $pulldown $pullup] columnx heights
+
+    # rings to their rails at the row centres
+    foreach {net span y} [list vssa $downspan 0 $high $upspan $upy] {
+        set x [expr {0.25 - $span}]
+        dot 1 3 $x $y 0.4
+        hwire 3 $columnx($net) $x $y 0.4
+        lappend heights($net) $y
+    }
+
+    set top [expr {$upy + $uphalf + 5.0}]
+    set bottom [expr {-$downhalf - 3.0}]
+    foreach net $nets {
+        set x $columnx($net)
+        lassign [column $x $heights($net)] lowest highest
+        if {$net in [list $hout $dout vssa]} {
+            vwire 4 $x $bottom $lowest 0.6
+        }
+        if {$net in [list $hout $dout]} {
+            pin $cell $net 4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 1.0}]
+        } else {
+            vwire 4 $x $highest $top 0.6
+            pin $cell $net 4 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top
+        }
+    }
+}

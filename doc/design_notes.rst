@@ -92,7 +92,7 @@ The PMOS bypass of the vbp filter resistor had its gate at 0 V and its source at
 First frame after reset read low
 --------------------------------
 
-With rst_n released 2 us late, the first frame after the hold frame sampled 104.0 LSB at ss_cold against 109.2 to 109.8 LSB in every later frame. The SC-CMFB sense capacitors kept their power-up charge through reset and the hold frame, because the refresh capacitors move charge only when rs falls, once a frame. The first auto-zero then left the C_H top plates 90 mV high, and the PMOS steering pair left saturation in the first window. The CMFB leak device is replaced by a 25 kohm rppd and an NMOS switch on rs from the control node to the replica level, so every reset phase ends in the same CMFB state. In a whole-converter scratch run (zero, zero, zero, 2 ns, zero frames, schematic) the first frame now reads 60.41 LSB against 60.84 to 60.91 at tt, and 106.26 against 109.52 to 109.93 at ss_cold. The C_H common mode is the same in every frame. The 3.3 LSB left at ss_cold comes with the edge path's first switching after reset, whose switch-gate edges arrive 1 to 8 ps later than in later frames, and is not traced further.
+With rst_n released 2 us late, the first frame after the hold frame sampled 104.0 LSB at ss_cold against 109.2 to 109.8 LSB in every later frame. The SC-CMFB sense capacitors kept their power-up charge through reset and the hold frame, because the refresh capacitors move charge only when rs falls, once a frame. The first auto-zero then left the C_H top plates 90 mV high, and the PMOS steering pair left saturation in the first window. The CMFB leak device was replaced by a 25 kohm rppd and an NMOS switch on rs from the control node to the replica level, so every reset phase ended in the same CMFB state. That tie left the common mode without a DC loop in reset, and it has since given way to a refresh in every reset cycle (see "Common mode in reset"). In a whole-converter scratch run (zero, zero, zero, 2 ns, zero frames, schematic) the first frame now reads 60.41 LSB against 60.84 to 60.91 at tt, and 106.26 against 109.52 to 109.93 at ss_cold. The C_H common mode is the same in every frame. The 3.3 LSB left at ss_cold comes with the edge path's first switching after reset, whose switch-gate edges arrive 1 to 8 ps later than in later frames, and is not traced further.
 
 Standard cells on the switch rails
 ----------------------------------
@@ -232,6 +232,8 @@ Frame benches close to a timestep stop
 --------------------------------------
 
 Writing iref and vref in the frame rig as parameters of the same value (10 uA and 0.40 V), to let a bench move them, stopped the measure bench at tt with "timestep too small" at 6.17 us and one zero mismatch sample at 3.11 us, in a ``.ci/run`` on a clean clone. The same netlists with the literal values ran through every corner and all 16 samples. The analog work saw the same stop in the measure bench at ss_cold, and trapezoidal integration saw it too. So the frame benches run close to ngspice's limits, and a change that should not matter can stop them. The reference row now runs on its own deck, which alters the two sources inside the run, and the frame rig keeps the netlists of the passing run. The cause of the stop is not traced yet.
+
+With the drivers drawn at the pairs, the measure bench at ss_cold stopped the same way at 6.67 us, 5 ns after a falling cclk edge in a conversion (extracted core). The same deck with ``.option rshunt=1e12``, which puts 1 Tohm from every node to ground, ran through, and at tt that option moved no code and no sampled output by more than 0.29 LSB (measure bench, extracted core, plain ngspice on the deck that ``signoff sim`` prepared, with and without the option). With that option set, the ``make check`` run then stopped the measure bench at ss_hot instead, at 8.80 us, again 6 ns after a falling cclk edge in a conversion. On that deck ``itl4=100`` and ``gmin=1e-10`` stopped at the same point, while ``rshunt=1e9`` and ``cshunt=1e-16`` (0.1 fF from every node to ground) ran through. Against the frames before the stop, cshunt moved every sampled output up by 0.8 to 1.3 mV (1.0 to 1.6 LSB, the same in every frame, so the correction removes it) and rshunt=1e9 moved them by -0.3 to +0.7 mV. The kagtac configuration now sets rshunt=1e12 and cshunt=1e-16 for every bench, because 0.1 fF is far below the wiring that every node carries, while 1 Gohm would leak from C_F and C_H. The stop itself is still not traced, and a change of rounding may bring it back.
 
 Integrator core layout
 ----------------------
@@ -384,3 +386,139 @@ A profiled zero run at tt on the extracted core (``signoff sim signoff/kagtac.to
 Per cclk cycle the run takes 55 to 72 points while the converter idles and 226 to 265 while it converts. In a conversion cycle about 70 points fall in the 0.35 ns after the rising edge, where the logic's new trial bit leaves through the drivers to the DAC switches at 1 to 6 ps steps, and 45 more while the DAC settles. About 60 points fall in the 0.4 ns after the falling edge, where the comparator fires, and 45 more while it regenerates, with another 30 at its decision. The zero bench spends about 890 points on the supply ramp and reset, 1,000 on the hold frame and 3,900 on the zero frame.
 
 From these figures, the measure bench (about 28,000 points at tt) needs about 1,500 s on the extracted core. Even at the schematic's cost per iteration it would need about 1,100 s, and 15 CPU minutes would need a cost of at most 7.4 ms an iteration. The 570 transistors of the edge path and the logic's drivers, which the architecture keeps at transistor level, are more than half of the converter's MOSFETs. No solver setting has passed the 0.5 LSB proof (see "Where the frame benches spend their time"). So the 15 minute limit on one run, and 150 minutes in all with 20 zero runs, cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors; it stays open.
+
+Short windows on the drawn core
+-------------------------------
+
+With the core extracted, the offset frame (a zero interval) read below the line through the measured frames, 12 codes at tt and 24 at ss_hot against the 0.5 and 1.0 ns frames, and the correction carried that into every interval (19.4 and 52.2 ps of error). We traced it with single-frame runs: the zero bench's deck with its frame moved to a normal interval of 0, 0.5 or 1.0 ns, run by plain ngspice on the deck and extracted netlist that ``signoff sim`` prepares, with the pair-driver nets, the edge path's window nets, the switch nodes, the dump and C_H saved. Where the table says so, the extracted netlist or the edge path was edited in the copy. The figure is the sampled output of the zero frame minus the line through the 0.5 and 1.0 ns frames, in LSB. None of these decks is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist (extracted core)
+     - tt
+     - ss_hot
+   * - layout as it stood, drivers right of isrc_n
+     - -11.2
+     - -25.9
+   * - wiring capacitors of sph, spd, snh and snd taken out
+     - -4.9
+     - -10.0
+   * - as above, off-going driver devices twice as wide
+     -
+     - -13.8
+   * - as above, on-going driver devices twice as wide
+     -
+     - -23.0
+   * - as above, both twice as wide
+     -
+     - -30.0
+   * - as above, off-going devices half as wide
+     -
+     - -14.1
+   * - as above, on-going devices half as wide
+     -
+     - -12.1
+   * - wiring kept, off-going devices four times as wide
+     - -23.9
+     - -55.7
+   * - wiring kept, off-going or on-going devices half as wide
+     -
+     - -30.7, -49.8
+   * - wiring out, sink window inverters inv_4 to inv_8
+     -
+     - -25.7
+   * - wiring out, window chain rebuilt (below)
+     - -2.4
+     - -3.7
+   * - drivers drawn at the pairs, window chain rebuilt
+     - -4.2
+     - -7.3
+   * - as above, off-going devices 1.5 and 2 times as wide
+     -
+     - -6.6, -7.0
+   * - as above, source drivers 8 and 16 um
+     - -4.6
+     - -7.1
+   * - as above, switch-node wiring (xp, xn) taken out
+     -
+     - -6.2
+   * - as above, 2 pF from the dump to vssa
+     -
+     - -7.1
+
+Two causes showed. The first was the wiring on the switch gates. Each of sph, spd, snh and snd carried 56 to 58 fF, because the drivers sat right of isrc_n and their outputs ran up to the channel and across. In the zero frame at ss_hot the off-going gates then stopped short (spd at 0.993 V, snd at 0.137 V), so each closing edge started from a level that depended on the window. The drivers are now two cells, ``drivers_p`` above isrc_p and ``drivers_n`` above isrc_n, and their outputs reach the gate pins in about 13 um of Metal3. The extraction gives sph, spd, snh and snd 33 to 45 fF each, most of it inside the driver and pair cells, and wph to wnd 13 to 22 fF. Stronger or weaker drivers did not help at any point of the search, so the sizes stayed near those of the old cell.
+
+The second cause was the window chain in the edge path. The window gate w (a NOR2_2) drove an inv_4, an inv_2 and a buffer, and the inv_4 drove the sink drivers' 32 um PMOS directly. At ss_hot w rose 172 ps after clk_seen_n and wnh fell 189 ps after w, so the zero interval's window lost 28 ps on the sink side and 11 ps on the source side before it reached the drivers. w and wn now drive only two inv_2 each, and an inv_8 drives each driver input, so every pair gate is two stages after its window gate. At ss_hot the windows at the H gates now grow by 504 to 506 ps for 500 ps of interval, down to zero.
+
+What is left is charge, not window width. The C_H waveforms at tt show that after each opening the C_H current first dips (chp falls by 1.8 mV while the dummy's gate trails the H gate) and then surges as the switch node settles, which takes about 200 ps. A zero-interval window is about 280 ps at tt, so it closes before that settles. Stronger or weaker off-going devices, the switch-node wiring and a dump capacitor each moved the offset frame by about one LSB, so none of them is the lever. The next step is the pair itself: dummy gates that switch with their H gates rather than with the D gates, and a switch node that settles faster.
+
+Source and sink pairs switching apart
+-------------------------------------
+
+The sink gates were two inversions from the window gates (inv_4, then the driver) and the source gates three (inv_2, inv_8, then the driver). The source therefore opened 6 to 8 ps and closed 12 to 15 ps after the sink, and 34 ps after it in the zero frame at ss_hot (extracted core). While only one pair has switched, the dump carries the whole current, and the regulator can shed only its own 20 to 30 uA. The rebuilt window chain above gives both pairs two stages after their window gate, but the source H then follows w and the sink H follows wn, whose edges differ by the flop's Q and Q_N delay. The driver sizes make up the rest. The ``pair_skew`` row takes the largest time between sph and snh crossing mid-swing, opening and closing, for a zero interval and for 1.6 ns (``edges``, schematic with the extracted wire loads of the new driver cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rebuilt chain, old driver sizes
+     - 17.4
+     - 22.7
+     - 25.0
+     - 7.6
+   * - source pull-ups 8 um
+     - 4.6
+     - 10.3
+     - 9.9
+     - 1.5
+   * - and source pull-downs 16 um
+     - 4.1
+     - 10.3
+     - 10.8
+     - 2.6
+   * - and sink pull-ups 28 um
+     - 5.4
+     - 10.3
+     - 10.8
+     - 1.3
+   * - and source pull-downs 10 um
+     -
+     - 8.5
+     -
+     - 18.6
+   * - and source pull-downs 14 um (kept)
+     - 2.7
+     - 7.8
+     - 8.5
+     - 4.9
+   * - source inverters inv_4 (pull-ups 8, pull-downs 16 um)
+     - 8.7
+     - 5.8
+     - 5.5
+     - 11.1
+   * - source first inverters inv_1
+     - 62.1
+     - 91.6
+     - 99.5
+     - 37.5
+   * - sink inverters inv_16
+     - 35.1
+     - 54.2
+     - 59.0
+     - 17.9
+
+The opening skew follows the window chain and barely follows the driver sizes, while the closing skew follows the off-going devices. The chain is steep to size: one step of a first inverter moves the pairs apart by 40 to 100 ps, so the balance is set in the drivers. The kept sizes leave the source opening 2 to 8 ps before the sink at tt and the slow corners and 5 ps after it at ff_cold, and the closing within 3 ps. The second CLK edge row reads -4.8 ps at ss_hot with these sizes (-3.7 ps before), inside its 5 ps.
+
+Common mode in reset
+--------------------
+
+In reset the OTA is in unity gain with C_H on its inputs, and the refresh capacitors of the SC-CMFB joined the sense capacitors only in transfer, once a frame. With the control node tied to the replica level through 25 kohm, the output common mode in reset had no DC loop and settled wherever the folding branch and the CMFB devices balanced. The zero bench now prints that common mode minus vcm just before rs falls (``cm_offset_mv``). Over the 16 mismatch samples at tt it read -132 to +121 mV (sd 78 mV, extracted core), and sh froze that level on C_H while the dump regulator held the dump near vcm. The codes did not follow it (correlation -0.05), but the switch-node steps did. With C_H held 132 mV off vdda/2 the ``source`` bench read 4.0 to 10.0 mV at tt and 5.5 to 25.7 mV at ss_hot (schematic, parameter ``ch_offset``), against 1 mV.
+
+The logic now gives a refresh phase ``cmr``, high in the first half of every cclk cycle from 7.0 to 14.0, in every cycle of the hold frame, and while rst_n is low. It moves the refresh capacitors to vcm and vcr, and ``cmrb`` moves them back across the outputs and the control node, so the SC-CMFB runs in every reset cycle and settles within a few. In transfer the refresh capacitors stay across the outputs as before. The 25 kohm tie and its switch are gone, because the loop now brings every reset to the same state. With the switches at equal size their charge left the common mode 8 mV low (schematic), so the reference-side switch is twice the sense-side one. The common-mode loop in reset reads 115 to 131 degrees at 5.6 to 28 MHz over the corners, beside 93 to 104 degrees in transfer (``loop``, schematic, ``pm_cm_reset_deg``). The refresh lines leave the OTA on its east side, because next to vcm and iota they coupled 56 fF into vcm and left the common mode 30 mV low.
+
+Over the 16 mismatch samples the common mode at the end of reset now reads -16.6 to +9.8 mV (sd 8.0 mV, extracted core, zero bench at tt before the last driver sizes), and the zero codes 56 to 72. What is left comes from the mismatch between the OTA and its replica, which sets the control level, and from 1 to 3 fF between the refresh lines and the control node in the extracted wiring (-6 to -10 mV at the four corners in the core bench). The dump regulator holds the dump about 14 mV below vcm, so the steps are smallest near -12 mV and grow for positive offsets: at +9.8 mV the sink step reads 1.62 mV at tt (``source``, schematic), over the 1 mV that the tt rows hold at the nominal level.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. Each finding below keeps its failing case, how bad it is, what the design does about it, and the bench or run that shows it. A second reading of the plan added the findings R2-1 to R2-3, and a reading of the first cut's netlists, benches and CI figures added R3-1 to R3-8. Findings whose cover is not built yet are also on the pending list in ``signoff/pending``.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. Each finding below keeps its failing case, how bad it is, what the design does about it, and the bench or run that shows it. A second reading of the plan added the findings R2-1 to R2-3, and a reading of the first cut's netlists, benches and CI figures added R3-1 to R3-8. A reading of the drawn core and of the changes after the review, by one reviewer who had no part in them, and the single-frame runs that the reading led to added R4-1 to R4-3. Findings whose cover is not built yet are also on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +117,26 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The measure and zero decks reused the bit measure names in every frame, so a failed measure could return the bits of the frame before.
      - Fixed. Each frame's measures carry the frame in their names.
      - ``measure``, ``zero``, ``parasitic``
+   * - R4-1
+     - high
+     - A zero interval's window (240 to 300 ps at the switches) put 11 codes (tt) and 26 codes (ss_hot) too little charge on C_H against the line through the 0.5 and 1.0 ns frames, and the correction carried that into every interval (19.4 and 52.2 ps). The switch gates carried 56 to 58 fF of wiring each, and in the zero frame at ss_hot the off-going gates stopped short (spd 0.993 V, snd 0.137 V).
+     - Fixed in part. The drivers are drawn at the pairs (``drivers_p``, ``drivers_n``), so the gate nets stay out of the channel, and the window chain in the edge path drives every pair gate two light stages after its window gate, which removes 11 to 28 ps of window loss at ss_hot. The error row now holds at every corner on the extracted core. The offset frame still reads below the line (``offset_line`` row, listed), because the switch pair's own transient at opening has not settled when a zero-interval window closes. The design notes give every run ("Short windows on the drawn core").
+     - ``measure`` (``error``, ``offset_line``), single-frame runs in the design notes
+   * - R4-2
+     - low
+     - The sink gates were two inversions from the window and the source gates three, so the source switched 6 to 15 ps after the sink (34 ps at closing in the zero frame at ss_hot), and the dump carried the difference.
+     - Fixed. Both pairs now switch two stages after their window gate, and the driver sizes balance the rest. The largest time between the source and sink H gates is 2.7, 7.8, 8.5 and 4.9 ps at tt, ss_hot, ss_cold and ff_cold.
+     - ``edges`` (``pair_skew`` row)
+   * - R4-3
+     - medium
+     - In reset the CMFB held the output common mode only through a 25 kohm tie of its control node, so mismatch set the level that sh froze on C_H while the dump sat near vcm. Over 16 mismatch samples at tt it spread from -132 to +121 mV, and at 132 mV the switch-node steps read 4 to 26 mV.
+     - Fixed in part. The refresh capacitors now toggle in every cclk cycle of reset, which gives the common mode a DC loop with 115 to 131 degrees of margin. The spread is now -16.6 to +9.8 mV, and at +9.8 mV the sink step reads 1.62 mV, over 1 mV (listed). The design notes give the runs ("Common mode in reset").
+     - ``zero`` (``cm_offset_mv`` beside ``sample_lsb`` in the mismatch samples), ``source`` (``ch_offset``), ``loop`` (``pm_cm_reset_deg``)
 
 Changes after the review
 ------------------------
 
-The first cut changed the plan in the places below, each driven by a simulated failure that the design notes record. These changes have not yet been read by an independent reviewer.
+The first cut changed the plan in the places below, each driven by a simulated failure that the design notes record. The changes down to the unit capacitors were read by one reviewer who had no part in them, and R4-1 to R4-3 came out of that reading and the runs it led to. The changes after that have not been read by an independent reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +172,12 @@ The first cut changed the plan in the places below, each driven by a simulated f
    * - C_H, C_F and C_pre as separate unit capacitors (4, 13 and 7 per side), drawn in common-centroid arrays with dummies
      - The layout draws units, and each unit carries its own mismatch draw
      - ``zero`` (mismatch run), ``tac_core`` LVS
+   * - Pair drivers as two cells drawn at their pairs, and a window chain in which every pair gate is two stages after its window gate
+     - R4-1 and R4-2
+     - ``measure``, ``edges`` (``pair_skew``), ``tac_core`` DRC and LVS
+   * - CMFB refresh in every cclk cycle of reset (``cmr`` from the logic), in place of the 25 kohm tie of the control node
+     - R4-3
+     - ``loop`` (``pm_cm_reset_deg``), ``sequence``, ``zero`` (``cm_offset_mv``)
+   * - C_F and C_pre units of 5.6 um in place of 5.69 um
+     - With the offset frame nearer its line the step at tt read 2.636 ps, over the 2.625 ps of its row
+     - ``measure`` (``step``)

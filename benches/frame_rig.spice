@@ -18,6 +18,10 @@
 * The decks set xtrtol=4 and chgtol is cut by the same factor, so the charge floor of the
 * truncation error, which the sub-LSB results depend on, stays where it was.
 .option chgtol=2.5e-15
+* rshunt and cshunt put 1 Tohm and 0.5 fF from every node to ground. Without them
+* the measure bench stops with "timestep too small" while the comparator integrates,
+* at one corner or another as rounding falls.
+.option rshunt=1e12 cshunt=5e-16
 .param tck=62.5n t0=1.135u tf=1u tr=30p
 
 * Supplies and references

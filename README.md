@@ -89,7 +89,7 @@ The project's own rows:
 | code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 930 | range (extracted core) |
 | error with q2 rising | at most 20 ps | 8.7 | - | - | - | measure_q2 (`make q2`, schematic, before the core was drawn) |
 
-On the schematic the same design reads an error of 7.6 ps at tt and 17.8 ps at ss_hot. On the extracted core the offset frame, a zero interval, reads 5 codes (tt) to 19 codes (ss_hot) below the line through the 0.1 and 0.5 ns frames, and the correction carries that into every interval. Before the window nets were regrouped in the layout, so that no window net runs beside its complement, the same rows read 43.4, 118.1, 43.9 and 27.5 ps. The design notes give the runs and the next steps. The measure bench at tt reads 114.9, 519.4, 1007.5, 1401.6 and 1798.4 ps for intervals of 0.1, 0.5, 1.0, 1.4 and 1.8 ns after correction, and at ss_hot 152.2, 548.7, 1028.4, 1407.5 and 1786.7 ps.
+The correction's error fell from 19.4, 52.2, 15.3 and 15.7 ps (tt, ss_hot, ss_cold, ff_cold) in the run before the pair drivers were drawn at their pairs and the window chain was rebuilt. The offset frame, a zero interval, still reads a few LSB below the line through the 0.5 and 1.0 ns frames, because the steering pair's own transient after opening has not settled when a zero-interval window closes, and that row stays listed. The design notes give the single-frame runs behind the repair ("Short windows on the drawn core", "Source and sink pairs switching apart" and "Common mode in reset").
 
 The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results, on the schematic before the dump regulator, are in the design notes.
 

@@ -233,7 +233,7 @@ Frame benches close to a timestep stop
 
 Writing iref and vref in the frame rig as parameters of the same value (10 uA and 0.40 V), to let a bench move them, stopped the measure bench at tt with "timestep too small" at 6.17 us and one zero mismatch sample at 3.11 us, in a ``.ci/run`` on a clean clone. The same netlists with the literal values ran through every corner and all 16 samples. The analog work saw the same stop in the measure bench at ss_cold, and trapezoidal integration saw it too. So the frame benches run close to ngspice's limits, and a change that should not matter can stop them. The reference row now runs on its own deck, which alters the two sources inside the run, and the frame rig keeps the netlists of the passing run. The cause of the stop is not traced yet.
 
-With the drivers drawn at the pairs, the measure bench at ss_cold stopped the same way at 6.67 us, 5 ns after a falling cclk edge in a conversion (extracted core). The same deck with ``.option rshunt=1e12``, which puts 1 Tohm from every node to ground, ran through, and at tt that option moved no code and no sampled output by more than 0.29 LSB (measure bench, extracted core, plain ngspice on the deck that ``signoff sim`` prepared, with and without the option). With that option set, the ``make check`` run then stopped the measure bench at ss_hot instead, at 8.80 us, again 6 ns after a falling cclk edge in a conversion. On that deck ``itl4=100`` and ``gmin=1e-10`` stopped at the same point, while ``rshunt=1e9`` and ``cshunt=1e-16`` (0.1 fF from every node to ground) ran through. Against the frames before the stop, cshunt=1e-16 moved every sampled output up by 0.8 to 1.3 mV (1.0 to 1.6 LSB, alike in every frame, so the correction removes it) and rshunt=1e9 moved them by -0.3 to +0.7 mV. A clean-clone run with rshunt=1e12 and cshunt=1e-16 for every bench then stopped the measure bench at tt (5.73 us), and it moved the edges bench's window errors at ss_hot by up to 1.9 ps, which took the second CLK edge row to -4.98 ps against its 5 ps. cshunt=1e-15 stopped the measure bench at ss_cold during the supply ramp, and cshunt=5e-16 with rshunt=1e12 ran the measure bench through at all four corners (plain ngspice on the decks of that run). The frame rig now sets rshunt=1e12 and cshunt=5e-16 for the frame benches alone, and the block benches run without them. 0.5 fF is below the wiring that every node of the converter carries. The stop itself is not traced, and a change of rounding may bring it back.
+With the drivers drawn at the pairs, the measure bench at ss_cold stopped the same way at 6.67 us, 5 ns after a falling cclk edge in a conversion (extracted core). The same deck with ``.option rshunt=1e12``, which puts 1 Tohm from every node to ground, ran through, and at tt that option moved no code and no sampled output by more than 0.29 LSB (measure bench, extracted core, plain ngspice on the deck that ``signoff sim`` prepared, with and without the option). With that option set, the ``make check`` run then stopped the measure bench at ss_hot instead, at 8.80 us, again 6 ns after a falling cclk edge in a conversion. On that deck ``itl4=100`` and ``gmin=1e-10`` stopped at the same point, while ``rshunt=1e9`` and ``cshunt=1e-16`` (0.1 fF from every node to ground) ran through. Against the frames before the stop, cshunt=1e-16 moved every sampled output up by 0.8 to 1.3 mV (1.0 to 1.6 LSB, alike in every frame, so the correction removes it) and rshunt=1e9 moved them by -0.3 to +0.7 mV. A clean-clone run with rshunt=1e12 and cshunt=1e-16 for every bench then stopped the measure bench at tt (5.73 us), and it moved the edges bench's window errors at ss_hot by up to 1.9 ps, which took the second CLK edge row to -4.98 ps against its 5 ps. cshunt=1e-15 stopped the measure bench at ss_cold during the supply ramp, and cshunt=5e-16 with rshunt=1e12 ran the measure bench through at all four corners (plain ngspice on the decks of that run). The frame rig now sets rshunt=1e12 and cshunt=5e-16 for the frame benches alone, and the block benches run without them. 0.5 fF is below the wiring that every node of the converter carries, but it is not free: at tt it moved the sampled outputs of the measure bench by +2.5 to +4.4 mV (3 to 6 LSB) against the same deck with rshunt alone, mostly alike in every frame, so the correction removes most of it. The stop itself is not traced, and a change of rounding may bring it back.
 
 Integrator core layout
 ----------------------

@@ -130,7 +130,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R4-3
      - medium
      - In reset the CMFB held the output common mode only through a 25 kohm tie of its control node, so mismatch set the level that sh froze on C_H while the dump sat near vcm. Over 16 mismatch samples at tt it spread from -132 to +121 mV, and at 132 mV the switch-node steps read 4 to 26 mV.
-     - Fixed in part. The refresh capacitors now toggle in every cclk cycle of reset, which gives the common mode a DC loop with 115 to 131 degrees of margin. The spread is now -16.6 to +9.8 mV, and at +9.8 mV the sink step reads 1.62 mV, over 1 mV (listed). The design notes give the runs ("Common mode in reset").
+     - Fixed in part. The refresh capacitors now toggle in every cclk cycle of reset, which gives the common mode a DC loop with 115 to 131 degrees of margin. The spread is now -15.7 to +17.6 mV (``.ci/run`` on 6a4b84c), and already at +9.8 mV the sink step reads 1.62 mV, over 1 mV (listed as cm_reset_spread). The design notes give the runs ("Common mode in reset").
      - ``zero`` (``cm_offset_mv`` beside ``sample_lsb`` in the mismatch samples), ``source`` (``ch_offset``), ``loop`` (``pm_cm_reset_deg``)
 
 Changes after the review

@@ -44,7 +44,10 @@ array set origin [list integ {0 0} isrc_p {30 127.5} dump_reg {68.2 147.3} isrc_
 
 # Each driver cell sits on top of its pair, its west output column one step
 # east of the pair's rail riser and its bottom 2.1 um above the pair's pins,
-# which leaves room for the output lines below it.
+# which leaves room for the output lines below it. The outputs go to the
+# pair's gate pins on Metal3, the east one level with the pin tops and the
+# west one 1.8 um higher, and a line on the pair's rail riser runs between
+# them, so the two never lie side by side.
 set drives {drivers_p isrc_p vdda spd sph drivers_n isrc_n vssa snd snh}
 foreach {cell pair rail west east} $drives {
     lassign $origin($pair) px py
@@ -52,8 +55,25 @@ foreach {cell pair rail west east} $drives {
     set railx [expr {($x1 + $x2) / 2.0 + $px}]
     set low [expr {$y2 + $py - 0.3}]
     lassign [lindex $core::pins($cell,$west) 0] level x1 y1 x2 y2
-    set origin($cell) [list [core::snap [expr {$railx + 1.4 - ($x1 + $x2) / 2.0}]] \
-                            [core::snap [expr {$low + 2.1 - $y1}]]]
+    set dx [core::snap [expr {$railx + 1.4 - ($x1 + $x2) / 2.0}]]
+    set dy [core::snap [expr {$low + 2.1 - $y1}]]
+    set origin($cell) [list $dx $dy]
+
+    foreach net [list $east $west] y [list $low [expr {$low + 1.8}]] {
+        lassign [lindex $core::pins($pair,$net) 0] level x1 y1 x2 y2
+        set from [expr {($x1 + $x2) / 2.0 + $px}]
+        core::vwire 4 $from [expr {$y2 + $py}] $y 0.6
+        core::dot 3 4 $from $y 0.4
+        lassign [lindex $core::pins($cell,$net) 0] level x1 y1 x2 y2
+        set to($net) [expr {($x1 + $x2) / 2.0 + $dx}]
+        core::hwire 3 $from $to($net) $y 0.4
+        core::dot 3 4 $to($net) $y 0.4
+        core::vwire 4 $to($net) $y [expr {$y1 + $dy}] 0.6
+        set pinx($net) $from
+    }
+    set y [expr {$low + 0.9}]
+    core::hwire 3 [expr {$pinx($west) + 0.7}] [expr {$to($east) - 0.7}] $y 0.4
+    core::dot 3 4 $railx $y 0.4
 }
 
 foreach cell [concat $cells ota] {
@@ -78,32 +98,6 @@ if {[tcl::mathfunc::max {*}$dumpy] - [tcl::mathfunc::min {*}$dumpy] > 0.001} {
     error "dump pins not on one line: $dumpy"
 }
 core::hwire 3 [tcl::mathfunc::min {*}$dumpx] [tcl::mathfunc::max {*}$dumpx] [lindex $dumpy 0] 0.6
-
-# Driver outputs to the pair's gate pins on Metal3, the east one level with
-# the pin tops and the west one 1.8 um higher. A line on the pair's rail
-# riser runs between them, so the two never lie side by side.
-foreach {cell pair rail west east} $drives {
-    lassign $origin($cell) dx dy
-    lassign $origin($pair) px py
-    lassign [lindex $core::pins($pair,$rail) 0] level x1 y1 x2 y2
-    set railx [expr {($x1 + $x2) / 2.0 + $px}]
-    set low [expr {$y2 + $py - 0.3}]
-    foreach net [list $east $west] y [list $low [expr {$low + 1.8}]] {
-        lassign [lindex $core::pins($pair,$net) 0] level x1 y1 x2 y2
-        set from [expr {($x1 + $x2) / 2.0 + $px}]
-        core::vwire 4 $from [expr {$y2 + $py}] $y 0.6
-        core::dot 3 4 $from $y 0.4
-        lassign [lindex $core::pins($cell,$net) 0] level x1 y1 x2 y2
-        set to($net) [expr {($x1 + $x2) / 2.0 + $dx}]
-        core::hwire 3 $from $to($net) $y 0.4
-        core::dot 3 4 $to($net) $y 0.4
-        core::vwire 4 $to($net) $y [expr {$y1 + $dy}] 0.6
-        set pinx($net) $from
-    }
-    set y [expr {$low + 0.9}]
-    core::hwire 3 [expr {$pinx($west) + 0.7}] [expr {$to($east) - 0.7}] $y 0.4
-    core::dot 3 4 $railx $y 0.4
-}
 
 # channel lines, one a net, the supplies wider. The window nets come in two
 # groups of one polarity, wph wnd and wpd wnh, with vdda between them, so no

@@ -522,3 +522,8 @@ In reset the OTA is in unity gain with C_H on its inputs, and the refresh capaci
 The logic now gives a refresh phase ``cmr``, high in the first half of every cclk cycle from 7.0 to 14.0, in every cycle of the hold frame, and while rst_n is low. It moves the refresh capacitors to vcm and vcr, and ``cmrb`` moves them back across the outputs and the control node, so the SC-CMFB runs in every reset cycle and settles within a few. In transfer the refresh capacitors stay across the outputs as before. The 25 kohm tie and its switch are gone, because the loop now brings every reset to the same state. With the switches at equal size their charge left the common mode 8 mV low (schematic), so the reference-side switch is twice the sense-side one. The common-mode loop in reset reads 115 to 131 degrees at 5.6 to 28 MHz over the corners, beside 93 to 104 degrees in transfer (``loop``, schematic, ``pm_cm_reset_deg``). The refresh lines leave the OTA on its east side, because next to vcm and iota they coupled 56 fF into vcm and left the common mode 30 mV low.
 
 Over the 16 mismatch samples the common mode at the end of reset now reads -16.6 to +9.8 mV (sd 8.0 mV, extracted core, zero bench at tt before the last driver sizes), and -15.7 to +17.6 mV with the final sizes and the frame rig's shunts (``.ci/run`` on 6a4b84c, zero codes 59 to 80). What is left comes from the mismatch between the OTA and its replica, which sets the control level, and from 1 to 3 fF between the refresh lines and the control node in the extracted wiring (-6 to -10 mV at the four corners in the core bench). The dump regulator holds the dump about 14 mV below vcm, so the steps are smallest near -12 mV and grow for positive offsets: at +9.8 mV the sink step reads 1.62 mV at tt (``source``, schematic), over the 1 mV that the tt rows hold at the nominal level.
+
+Step over its limit once the offset frame moved
+-----------------------------------------------
+
+With the drivers at the pairs and the window chain rebuilt, the offset frame read 4 codes higher at tt, so the span between the offset and slope frames shrank and the step read 2.636 ps against 2.625 ps (measure bench at tt, extracted core, scratch ``signoff sim`` run). The offset frame had been low before, and that had hidden a C_F about 5 % too large. The C_F and C_pre units went from 5.69 to 5.6 um, which keeps C_pre/C_F and the pedestal's charge part, and the step reads 2.560 ps (``.ci/run`` on 6a4b84c).

@@ -69,11 +69,16 @@ ac dec 20 1k 10g
 let loop = -v(dump) / v(sense)
 let loop_db = db(loop)
 let loop_ph = 180 * cph(loop) / pi
+* A failed meas leaves its old value, so the crossing starts at zero and a loop that
+* never crosses 0 dB prints no margin
+let dump_ugf = 0
 meas ac dump_ugf when loop_db=0 fall=last
-meas ac dump_ph find loop_ph at=dump_ugf
-let dump_pm_deg = 180 + dump_ph
-let dump_ugf_mhz = dump_ugf / 1e6
-echo "dump_ugf_mhz = $&dump_ugf_mhz"
-echo "dump_pm_deg = $&dump_pm_deg"
+if dump_ugf > 0
+  meas ac dump_ph find loop_ph at=dump_ugf
+  let dump_pm_deg = 180 + dump_ph
+  let dump_ugf_mhz = dump_ugf / 1e6
+  echo "dump_ugf_mhz = $&dump_ugf_mhz"
+  echo "dump_pm_deg = $&dump_pm_deg"
+end
 .endc
 .end

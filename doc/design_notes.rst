@@ -527,3 +527,8 @@ Step over its limit once the offset frame moved
 -----------------------------------------------
 
 With the drivers at the pairs and the window chain rebuilt, the offset frame read 4 codes higher at tt, so the span between the offset and slope frames shrank and the step read 2.636 ps against 2.625 ps (measure bench at tt, extracted core, scratch ``signoff sim`` run). The offset frame had been low before, and that had hidden a C_F about 5 % too large. The C_F and C_pre units went from 5.69 to 5.6 um, which keeps C_pre/C_F and the pedestal's charge part, and the step reads 2.560 ps (``.ci/run`` on 6a4b84c).
+
+Source fault caught by a void run
+---------------------------------
+
+The planted dump_to_rail fault moves the source's switch-node step to 15.1 mV at tt, far past its 1 mV, but the fault run was counted as caught because the dump regulator's loop gain then never crosses 0 dB and the failed measure voided the whole run. A void run is no catch. The source bench now starts the crossing at zero and prints the regulator's margin only where the crossing is found, and the bench lists that measure as one that may fail. The row then reads 15.1 mV and fails on its figure (``signoff sim`` of the source bench on a patched copy at tt), while the dump phase margin row fails on its missing figure if the crossing is ever lost in the product.

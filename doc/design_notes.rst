@@ -528,6 +528,11 @@ Step over its limit once the offset frame moved
 
 With the drivers at the pairs and the window chain rebuilt, the offset frame read 4 codes higher at tt, so the span between the offset and slope frames shrank and the step read 2.636 ps against 2.625 ps (measure bench at tt, extracted core, scratch ``signoff sim`` run). The offset frame had been low before, and that had hidden a C_F about 5 % too large. The C_F and C_pre units went from 5.69 to 5.6 um, which keeps C_pre/C_F and the pedestal's charge part, and the step reads 2.560 ps (``.ci/run`` on 6a4b84c).
 
+Clock root over its fanout limit
+--------------------------------
+
+In the first pass of the SAR logic through the stock flow, with 100 um between clock buffers, the tree's root buffer drove all 16 leaf buffers directly against the Liberty's fanout limit of 8. The slack and the router's checks were clean, so none of the flow figures showed it (OpenROAD's ``6_finish.rpt`` did). The buffer distance is now 40 um, which keeps an intermediate level, and the flow's final report has no slew, capacitance or fanout violation. The per-corner report now lists the Liberty's limit checks, and ``flow.violations`` counts them with the router's DRC, the antennas and the unrouted nets (``signoff sim`` of the flow bench: 0 violations, 0.306 ns slack at the slow corner and 0.07 ns at the fast one).
+
 Source fault caught by a void run
 ---------------------------------
 

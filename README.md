@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 44 to 87 codes over the corners on the extracted core. Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of 6a4b84c). Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -52,50 +52,78 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-The figures come from one `make check` run, the `.ci/run` on a clean clone of 6a4b84c (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`), except the q2 row (`make q2`), which was run on the schematic before the core was drawn. The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics. The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. No model exists yet. A dash marks a corner at which the row is not stated, and rows marked open are on the list in `signoff/pending`.
+The figures come from one `make check` run, the `.ci/run` on a clean clone of 6a4b84c (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. No model exists yet, and the model, logic and flow rows read "not run". A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree.
+
+<!-- results: written by scripts/datasheet.py -->
+
+Figures from .ci/run on a clean clone of 6a4b84c.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
 |---|---|---|---|---|---|---|---|
-| error after two-point correction | at most 20 ps | 9.4 | 11.1 | 7.7 | 8.7 | measure (extracted core) | met |
-| step | 2.375 to 2.625 ps | 2.560 | - | - | - | measure (extracted core) | met |
-| code at 2.0 ns | at most 1022 | 850 | 775 | 778 | 943 | measure (extracted core) | met |
-| frames with no valid code | 0 | 0 | 0 | 0 | 0 | measure (extracted core) | met |
-| settling at the sample | at most 0.5 LSB | 0.27 | 2.97 | 0.46 | 0.07 | measure (extracted core) | open at ss_hot |
-| supply power at 1 MS/s | at most 1000 uW | 820 | - | - | - | measure (extracted core) | met |
-| shift for 100 fF on the switch nodes | at most 5 ps | 0.36 | - | - | - | parasitic (extracted core) | met |
-| differential phase margin | at least 60 deg | 103.2 | 110.6 | 117.4 | 97.9 | loop (schematic) | met |
-| common-mode phase margin | at least 60 deg | 100.7 | 104.4 | 102.6 | 93.2 | loop (schematic) | met |
-| code at zero interval | 16 to 120 | 69 | 85 | 100 | 53 | zero (extracted core) | met |
-| code at zero interval, 16 mismatch samples | 16 to 120 | 59 to 80 | - | - | - | zero (extracted core) | met |
-| timing noise at 2 ns, estimate | at most 2 ps rms | 2.049 | - | - | - | noise (schematic) | open |
-| core settling, core alone | at most 0.5 LSB | 0.21 | 3.47 | 0.47 | 0.05 | core (extracted) | open at ss_hot |
-| model, logic bench, reset test, flow | | not built | | | | | open |
+| largest error after two-point correction at five intervals from 100 ps to 1.8 ns, extracted core | at most 20 ps | 9.44 | 11.07 | 7.749 | 8.683 | measure (extracted) | met |
+| the same error, stretch goal | at most 10 ps | 9.44 | 11.07 | 7.749 | 8.683 | measure (extracted) | missed, stretch |
+| code step from the offset and slope characterisation frames, nominal 2.5 ps | 2.375 to 2.625 ps | 2.56 | - | - | - | measure (extracted) | met |
+| raw code for a 2.0 ns interval stays below full scale | at most 1022 LSB | 850 | 775 | 778 | 943 | measure (extracted) | met |
+| change of the 1 ns result when 100 fF is added at the node between the steering switches | at most 5 ps | 0.3562 | - | - | - | parasitic (extracted) | met |
+| frames at 1 MS/s with a 16 MHz conversion clock that give no valid code | at most 0 frames | 0 | 0 | 0 | 0 | measure (extracted) | met |
+| integrator settling error at the first comparison | at most 0.5 LSB | 0.2697 | 2.966 | 0.4589 | 0.06771 | measure (extracted) | missed, pending |
+| mean power from every supply and reference pin at 1 MS/s | at most 1000 uW | 820 | - | - | - | measure (extracted) | met |
+| OTA differential loop phase margin in the transfer phase | at least 60 deg | 103.2 | 110.6 | 117.4 | 97.86 | loop (schematic) | met |
+| OTA common-mode feedback loop phase margin in the transfer phase | at least 60 deg | 100.7 | 104.4 | 102.6 | 93.19 | loop (schematic) | met |
+| raw code at zero interval | 16 to 120 LSB | 69 | 85 | 100 | 53 | zero (extracted) | met |
+| raw code at zero interval, every fixed-seed mismatch sample | 16 to 120 LSB | 59 to 80 | - | - | - | zero (extracted) | met |
+| input-referred timing noise at a 2 ns interval, estimated from .noise and kT/C | at most 2 ps rms | 2.049 | - | - | - | noise (schematic) | missed, pending |
+| model code against transistor code for a 1 ns interval | at most 3 LSB | not run | - | - | - | model (model against extracted) | not run, pending |
+| model INL over a full ramp | at most 1 LSB | not run | - | - | - | model (model) | not run, stretch |
+| failed checks in the self-checking SAR logic bench | at most 0 checks | not run | - | - | - | logic (RTL in Icarus) | not run, pending |
+| outputs that are unknown after reset | at most 0 outputs | not run | - | - | - | logic (RTL in Icarus) | not run, pending |
+| routing and design-rule violations left by the stock flow | at most 0 violations | not run | - | - | - | flow (routed logic) | not run, pending |
+| worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | not run | - | - | - | flow (routed logic) | not run, pending |
+| worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | not run | - | - | - | flow (routed logic) | not run, pending |
+| integrator output move over the last conversion-clock cycle before the DAC samples, after a 2 ns window, on the extracted core with its bias and phase drivers | at most 0.5 LSB | 0.21 | 3.47 | 0.4689 | 0.0544 | core (extracted) | missed, pending |
 
 The project's own rows:
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) |
-|---|---|---|---|---|---|---|
-| offset frame against the 0.5 to 1.0 ns line | -2 to 2 LSB | -7.1 | -5.0 | -1.3 | -4.2 | measure (extracted core) |
-| window error, CLK high for 0.4 ns | -5 to 5 ps | -3.1 | -1.0 | 0.1 | -1.9 | edges (schematic) |
-| window error, 400 MHz CLK through arm | -5 to 5 ps | -3.4 | -4.8 | -2.0 | -4.0 | edges (schematic) |
-| window still open when arm falls, late clk | at least 0 ps | 544 | 868 | 871 | 355 | edges (schematic) |
-| window still open when arm falls, no Q | at least 0 ps | 558 | 901 | 906 | 366 | edges (schematic) |
-| window at zero interval | 150 to 450 ps | 260 | 357 | 414 | 177 | edges (schematic) |
-| source against sink H gates | at most 10 ps | 2.7 | 7.8 | 8.5 | 4.9 | edges (schematic) |
-| control edges off their place | 0 | 0 | 0 | 0 | 0 | sequence (schematic) |
-| vref droop at the comparisons, 300 ohm source | at most 0.2 mV | 0.013 | 0.018 | 0.013 | 0.009 | adc (schematic) |
-| dump regulator phase margin | at least 60 deg | 71.2 | 72.1 | 65.1 | 70.8 | source (schematic) |
-| switch-node step, source and sink | at most 1 mV | 0.55, 0.94 | - | - | - | source (schematic) |
-| code with clk and no Q event | 1023 | 1023 | - | - | - | parasitic (extracted core) |
-| code with a Q event and no clk | 0 | 0 | - | - | - | parasitic (extracted core) |
-| code at 2.0 ns, iref 1 % high, vref 1 % low | at most 1022 | - | - | - | 962 | range (extracted core) |
-| error with q2 rising | at most 20 ps | 8.7 | - | - | - | measure_q2 (`make q2`, schematic, before the core was drawn) |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
+|---|---|---|---|---|---|---|---|
+| step of the source's switch node when the current moves from C_H to the dump | at most 1 mV | 0.5455 | - | - | - | source (schematic) | met |
+| step of the sink's switch node when the current moves from C_H to the dump | at most 1 mV | 0.9381 | - | - | - | source (schematic) | met |
+| phase margin of the regulator that holds both dumps at vcm, with both currents in the dump | at least 60 deg | 71.23 | 72.07 | 65.14 | 70.84 | source (schematic) | met |
+| code of a frame with clk and no Q event: the window is still open when arm falls | at least 1023 LSB | 1023 | - | - | - | parasitic (extracted) | met |
+| code of a frame with a Q event and no clk: no window opens | at most 0 LSB | 0 | - | - | - | parasitic (extracted) | met |
+| window error with CLK high for only 0.4 ns and Q at 1.8 ns: the window follows edges, not levels | -5 to 5 ps | -3.118 | -1.046 | 0.1199 | -1.887 | edges (schematic) | met |
+| window error with a 400 MHz CLK running through arm: later CLK edges do not reopen the window | -5 to 5 ps | -3.352 | -4.783 | -1.977 | -4.041 | edges (schematic) | met |
+| a window opened by a late CLK is still open when arm falls, so the frame reads overrange | at least 0 ps | 543.6 | 868.3 | 871.3 | 354.9 | edges (schematic) | met |
+| a window with no Q event is still open when arm falls, so the frame reads overrange | at least 0 ps | 558 | 901.1 | 905.7 | 366.3 | edges (schematic) | met |
+| a zero interval reaches both switch pairs as one full-swing window of the skew's width | 150 to 450 ps | 259.8 | 357.3 | 413.5 | 176.7 | edges (schematic) | met |
+| time between the source and sink H gates crossing mid-swing, at the opening and the closing of a zero interval and of 1.6 ns | at most 10 ps | 2.723 | 7.812 | 8.507 | 4.919 | edges (schematic) | met |
+| control edges more than 2 ns away from their place in the frame | at most 0 edges | 0 | 0 | 0 | 0 | sequence (schematic) | met |
+| vref below 0.40 V at the comparisons after a full trial code, fed through 300 ohm: at most a quarter LSB of the trial | at most 0.2 mV | 0.0129 | 0.0184 | 0.0126 | 0.0095 | adc (schematic) | met |
+| sampled output of the offset frame, a zero interval, against the line through the 0.5 and 1.0 ns frames | -2 to 2 LSB | -7.072 | -5.03 | -1.341 | -4.173 | measure (extracted) | missed, pending |
+| raw code for a 2.0 ns interval stays below full scale with both references at their worst | at most 1022 LSB | - | - | - | 962 | range (extracted) | met |
 
-The offset frame row is open at tt, ss_hot and ff_cold. The CMFB's common-mode margin in reset reads 125.1, 130.6, 127.6 and 114.8 degrees (loop, schematic), and over the 16 mismatch samples the output common mode at the end of reset reads -15.7 to +17.6 mV against vcm (zero, extracted core), both from the same run.
+Figures that the benches print beside their rows:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Bench (view) |
+|---|---|---|---|---|---|
+| CMFB phase margin in reset (deg) | 125.1 | 130.6 | 127.6 | 114.8 | loop (schematic) |
+| output common mode against vcm at the end of reset, 16 mismatch samples (mV) | -15.66 to 17.63 | - | - | - | zero (extracted) |
+
+<!-- end of results -->
+
+The error with q2 rising reads 8.7 ps at tt (measure_q2 from `make q2`, schematic), from a run made before the core was drawn, and it has not been repeated on the extracted core.
 
 The correction's error fell from 19.4, 52.2, 15.3 and 15.7 ps (tt, ss_hot, ss_cold, ff_cold) in the run before the pair drivers were drawn at their pairs and the window chain was rebuilt. The offset frame, a zero interval, still reads a few LSB below the line through the 0.5 and 1.0 ns frames, because the steering pair's own transient after opening has not settled when a zero-interval window closes, and that row stays listed. The design notes give the single-frame runs behind the repair ("Short windows on the drawn core", "Source and sink pairs switching apart" and "Common mode in reset").
 
 The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results, on the schematic before the dump regulator, are in the design notes.
+
+## Model and logic
+
+`rtl/kagtac_model.sv` is a real-number model of the whole macro for the chip's simulations, with the macro's pins. The window runs from the captured clk edge to the selected Q event plus the skew, the integrator output is the current times the window over C_F less the C_pre pedestal with a settling and a leakage term, and the ADC decides against the DAC's own weights with the comparator's offset. It runs the product's `rtl/sar_logic.sv` inside, so the model and the transistors share one sequencer. Its parameters are read from a file named by `+model_params=FILE`, and `code_for_interval` gives the equation's code for an interval.
+
+The `model` bench (`model/model.tcl`) makes those parameters at each corner from its own block runs on the extracted core: the core with its bias and edge path at 0.2, 0.8, 1.4 and 2.0 ns, the DAC one bit at a time, and the comparator on a staircase. It then runs the model at 1 ns and over a ramp from 0 to 2 ns in 1 ps steps, and the whole converter on transistors for the same 1 ns frame. It prints the difference of the two codes (`code_1ns_error_lsb`) and the model's INL after the two-point correction (`inl_lsb`).
+
+The `logic` bench (`rtl/tb/`) drives the model through 300 frames with random intervals from a fixed seed and the edge cases of the frame (no clk, a late clk, a second clk edge, Q before clk, mode and select changes, the characterisation modes and a reset in mid-frame), and checks every code and valid pulse against the model's equation and the frame table. Its reset test starts `sar_logic` with every register unknown and counts outputs that are still unknown at any cclk edge after the synchroniser releases. The `flow` bench (`flow/run.sh`) takes `sar_logic` through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, then times the routed logic at each corner alone. `flow/constraint.sdc` holds every output to 2 ns from either cclk edge, and holds the enables of the two gated clocks at the pins (clkc and cmr) to their clock inputs with a data check.
 
 ## Layout
 
@@ -111,14 +139,27 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
 It takes 20 to 25 minutes of wall time at each corner on the extracted core, against a plan of 15 CPU minutes.
 
+The model bench, the logic bench and the flow run the same way, one corner at a time for the model (about 8 CPU minutes a corner) and once for the logic and the flow (about 1 second and 4 CPU minutes):
+
+    signoff sim signoff/kagtac.toml model --corner tt
+    signoff sim signoff/kagtac.toml logic
+    signoff sim signoff/kagtac.toml flow
+
 The tests build everything, run the tcltest cases and then `signoff run` on every configuration in `signoff/`:
 
     make check
 
 In `.ci/run` on a clean clone with 8 cores (6a4b84c), the whole of `make check` took 24 minutes of wall time and 162 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
 
+The results tables above, the datasheet's tables and its plots are written by `scripts/datasheet.py` from the `build/signoff` folder of a run, after `make`, with a label that names the run. It needs matplotlib, which the build does not install:
+
+    python3 -m venv /tmp/venv && /tmp/venv/bin/pip install matplotlib
+    /tmp/venv/bin/python scripts/datasheet.py build/signoff "make check on COMMIT"
+
+The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of 6a4b84c, with that run as the label.
+
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 
 `signoff` is a tool the project needs. It is installed on the chip machines of this project, not fetched by the build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list in `signoff/pending`.
 
-Other tools used here: xschem (netlists), Magic (layout), KLayout (GDS post-processing and the layout picture), ngspice with the kit's OSDI models, Icarus Verilog, tclsh with tcltest, GNU make.
+Other tools used here: xschem (netlists), Magic (layout), KLayout (GDS post-processing and the layout picture), ngspice with the kit's OSDI models, Icarus Verilog (the model, the logic bench and d_cosim), OpenROAD-flow-scripts with Yosys and OpenROAD (`$FLOW_HOME`, the flow bench), tclsh with tcltest, GNU make.

@@ -537,3 +537,16 @@ Source fault caught by a void run
 ---------------------------------
 
 The planted dump_to_rail fault moves the source's switch-node step to 15.1 mV at tt, far past its 1 mV, but the fault run was counted as caught because the dump regulator's loop gain then never crosses 0 dB and the failed measure voided the whole run. A void run is no catch. The source bench now starts the crossing at zero and prints the regulator's margin only where the crossing is found, and the bench lists that measure as one that may fail. The row then reads 15.1 mV and fails on its figure (``signoff sim`` of the source bench on a patched copy at tt), while the dump phase margin row fails on its missing figure if the crossing is ever lost in the product.
+
+Model against the transistors at 1 ns
+-------------------------------------
+
+The model bench fits the model's current, pedestal and skew from the core with its bias and edge path at four intervals, the DAC weights from each bit's own step, and the comparator offset from a staircase, then compares the model's code at 1 ns with one whole-converter frame on transistors. Three versions were run (``signoff sim`` of the model bench, extracted core):
+
+1. Block decks without the frame rig's solver options read 8 LSB apart at tt. The rig's 0.5 fF node shunts lengthen the window by about 18 ps (663.4 against 681.0 ps at 0.4 ns in the core run at tt), so the block decks now take the rig's ``.option`` lines.
+2. Two intervals (0.4 and 1.6 ns) and DAC weights read over a whole trial sequence gave 0 LSB at tt and 5 LSB at ss_hot, with an INL of 5.3 LSB. Top-plate leakage at 125 C moved the trial levels during the sequence (w0 read 1.21 and w9 508), so the weights now come from each bit's step less the drift just before it.
+3. Four intervals and the step weights give 0, 2, 3 and 1 LSB at tt, ss_hot, ss_cold and ff_cold, and an INL of 0.55 to 0.85 LSB.
+
+A fourth version put an empty frame before each measured one. It read 3 LSB at ss_hot and 2 at ss_cold and cost 60 % more time, so it was dropped. Before quantisation the model reads 0.4 to 2.2 LSB below the transistors, most at the slow corners, so ss_cold sits on the 3 LSB limit. The core run shows the skew growing with the interval (352 to 362 ps over 0.2 to 2.0 ns at ss_hot, 401 to 414 ps at ss_cold), which a constant skew cannot follow. Its cause in the edge path is not traced.
+
+The planted ADC fault swaps outp and outn at the ADC inputs in ``kagtac.spice``. The block runs never instantiate that level, so the model keeps 460 at tt while the transistors read 562.

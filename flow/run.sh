@@ -3,12 +3,16 @@
 set -euo pipefail
 
 flow=$(cd "$(dirname "$0")" && pwd)
-work=${SIGNOFF_DIR:-${1:?give a work folder outside the repository}}
-mkdir -p "$work"
-work=$(cd "$work" && pwd)
+work=${SIGNOFF_DIR:-${1:?give a work folder outside the sources}}
+work=$(realpath -m "$work")
+
+# The flow writes GDS and ODB files, which may land only in build/ or outside the repository
+root=$(dirname "$flow")
 case $work/ in
-    "$(dirname "$flow")"/*) echo "the work folder $work lies inside the repository" >&2; exit 1 ;;
+    "$root"/build/*) ;;
+    "$root"/*) echo "the work folder $work lies among the sources" >&2; exit 1 ;;
 esac
+mkdir -p "$work"
 
 # Yosys's abc can hang with no TERM and a long TMPDIR, as under CI
 export TMPDIR=/tmp

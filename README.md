@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of 6a4b84c). Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches stays put when the current moves. The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of 799741e). Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -52,11 +52,11 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-The figures come from one `make check` run, the `.ci/run` on a clean clone of 6a4b84c (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. No model exists yet, and the model, logic and flow rows read "not run". A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree.
+The figures come from one `make check` run, the `.ci/run` on a clean clone of 799741e (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. The model bench compares the model, whose parameters come from block runs on the extracted core, with one whole-converter frame on the extracted core, and its INL figure is the model's alone. The logic figures come from RTL simulation in Icarus and the flow figures from the routed SAR logic. A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree. Every analog figure of this run equals that of the previous clean-clone run on 6a4b84c, because no circuit or bench that they come from has changed since.
 
 <!-- results: written by scripts/datasheet.py -->
 
-Figures from .ci/run on a clean clone of 6a4b84c.
+Figures from .ci/run on a clean clone of 799741e.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,13 +73,13 @@ Figures from .ci/run on a clean clone of 6a4b84c.
 | raw code at zero interval | 16 to 120 LSB | 69 | 85 | 100 | 53 | zero (extracted) | met |
 | raw code at zero interval, every fixed-seed mismatch sample | 16 to 120 LSB | 59 to 80 | - | - | - | zero (extracted) | met |
 | input-referred timing noise at a 2 ns interval, estimated from .noise and kT/C | at most 2 ps rms | 2.049 | - | - | - | noise (schematic) | missed, pending |
-| model code against transistor code for a 1 ns interval | at most 3 LSB | not run | - | - | - | model (model against extracted) | not run, pending |
-| model INL over a full ramp | at most 1 LSB | not run | - | - | - | model (model) | not run, stretch |
-| failed checks in the self-checking SAR logic bench | at most 0 checks | not run | - | - | - | logic (RTL in Icarus) | not run, pending |
-| outputs that are unknown after reset | at most 0 outputs | not run | - | - | - | logic (RTL in Icarus) | not run, pending |
-| routing and design-rule violations left by the stock flow | at most 0 violations | not run | - | - | - | flow (routed logic) | not run, pending |
-| worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | not run | - | - | - | flow (routed logic) | not run, pending |
-| worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | not run | - | - | - | flow (routed logic) | not run, pending |
+| model code against transistor code for a 1 ns interval | at most 3 LSB | 0 | 2 | 3 | 1 | model (model against extracted) | met |
+| model INL over a full ramp | at most 1 LSB | 0.547 | 0.85 | 0.569 | 0.707 | model (model) | met, stretch |
+| failed checks in the self-checking SAR logic bench | at most 0 checks | 0 | - | - | - | logic (RTL in Icarus) | met |
+| outputs that are unknown after reset | at most 0 outputs | 0 | - | - | - | logic (RTL in Icarus) | met |
+| routing and design-rule violations left by the stock flow | at most 0 violations | 0 | - | - | - | flow (routed logic) | met |
+| worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.306 | - | - | - | flow (routed logic) | met |
+| worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.07 | - | - | - | flow (routed logic) | met |
 | integrator output move over the last conversion-clock cycle before the DAC samples, after a 2 ns window, on the extracted core with its bias and phase drivers | at most 0.5 LSB | 0.21 | 3.47 | 0.4689 | 0.0544 | core (extracted) | missed, pending |
 
 The project's own rows:
@@ -149,14 +149,14 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores (6a4b84c), the whole of `make check` took 24 minutes of wall time and 162 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
+In `.ci/run` on a clean clone with 8 cores (799741e), the whole of `make check` took 55 minutes of wall time and 292 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. That is 130 CPU minutes more than the run on 6a4b84c. The model bench and the model fault take 8 to 9 minutes a corner each and the flow about 4 CPU minutes, which makes about 72, and the rest of the rise has not been traced. On 2 cores the run would take about 150 minutes, over the 120 at which such a machine stops CI. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
 
 The results tables above, the datasheet's tables and its plots are written by `scripts/datasheet.py` from the `build/signoff` folder of a run, after `make`, with a label that names the run. It needs matplotlib, which the build does not install:
 
     python3 -m venv /tmp/venv && /tmp/venv/bin/pip install matplotlib
     /tmp/venv/bin/python scripts/datasheet.py build/signoff "make check on COMMIT"
 
-The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of 6a4b84c, with that run as the label.
+The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of 799741e, with that run as the label.
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

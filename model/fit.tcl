@@ -217,14 +217,11 @@ proc ::kagtac::fit::ramp_inl {ramp} {
     if {[llength $codes] < 3} {
         error "the ramp covers fewer than three codes"
     }
-    set worst 0.0
+    set pairs {}
     foreach code [lrange $codes 1 end-1] {
         set list [dict get $times $code]
         set centre [expr {[tcl::mathop::+ {*}$list] / double([llength $list])}]
-        set inl [expr {($centre - [::kagtac::correct::time_ps $code $offset $step]) / $step}]
-        if {abs($inl) > $worst} {
-            set worst [expr {abs($inl)}]
-        }
+        lappend pairs [list $centre [::kagtac::correct::time_ps $code $offset $step]]
     }
-    return $worst
+    expr {[::kagtac::correct::worst_error $pairs] / $step}
 }

@@ -550,3 +550,8 @@ The model bench fits the model's current, pedestal and skew from the core with i
 A fourth version put an empty frame before each measured one. It read 3 LSB at ss_hot and 2 at ss_cold and cost 60 % more time, so it was dropped. Before quantisation the model reads 0.4 to 2.2 LSB below the transistors, most at the slow corners, so ss_cold sits on the 3 LSB limit. The core run shows the skew growing with the interval (352 to 362 ps over 0.2 to 2.0 ns at ss_hot, 401 to 414 ps at ss_cold), which a constant skew cannot follow. Its cause in the edge path is not traced.
 
 The planted ADC fault swaps outp and outn at the ADC inputs in ``kagtac.spice``. The block runs never instantiate that level, so the model keeps 460 at tt while the transistors read 562.
+
+Flow refused its run folder under CI
+------------------------------------
+
+``flow/run.sh`` refused any work folder inside the repository, so that the flow's GDS and ODB files could not land among the sources. Under ``signoff run`` the command's folder lies in ``build/signoff``, inside the clone, and the first clean-clone ``.ci/run`` of the flow (on aa07382) gave no flow figures. The script now allows ``build/``, which git ignores, and still refuses every other folder of the repository (clean-clone ``.ci/run`` on 799741e: 0 violations, 0.306 and 0.07 ns).

@@ -20,22 +20,27 @@ vq1 q1_src 0 pwl(0 0 300n {vdd}
 rq1 q1_src q1 50
 .include idle_pins.spice
 
-* Added wiring, switched in during frame 2's reset and out during frame 3's,
-* so frames 2 and 4 bracket frame 3 and any drift between frames cancels.
-* Only one transient can run, because the co-simulated logic does not restart.
+* Added wiring on the extracted core's switch nodes, switched in during frame 2's reset
+* and out during frame 3's, so frames 2 and 4 bracket frame 3 and any drift between
+* frames cancels. Only one transient can run, because the co-simulated logic does not restart.
 .param ton={t0+tf+10*tck} toff={t0+2*tf+10*tck}
 vswitch swctl 0 pwl(0 0 {ton} 0 {ton+tr} 1 {toff} 1 {toff+tr} 0)
-sxp xdut.xtac.xcore.xsource.xp cxp swctl 0 wiring
-sxn xdut.xtac.xcore.xsink.xn cxn swctl 0 wiring
+sxp xdut.xtac.xcore.xsource_xp cxp swctl 0 wiring
+sxn xdut.xtac.xcore.xsink_xn cxn swctl 0 wiring
 .model wiring sw vt=0.5 vh=0.1 ron=1 roff=1e12
-cxp cxp vdda 100f
-cxn cxn vssa 100f
+
+* ngspice makes a new node for a name that does not resolve, and a load hung there
+* changes nothing. Both loads start at vdd, away from either switch-node level, so
+* the load_offset figure reads hundreds of mV unless each one joins its net.
+cxp cxp vssa 100f ic={vdd}
+cxn cxn vssa 100f ic={vdd}
 
 .csparam vdd={vdd} t0={t0} tf={tf} tck={tck}
 
 .control
 set xtrtol=4
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 xdut.outp xdut.outn
++ xdut.xtac.xcore.xsource_xp xdut.xtac.xcore.xsink_xn cxp cxn
 let tend = t0 + 6 * tf + 1.6 * tck
 * The print step only caps the timestep, which the edges set far lower
 tran 10n $&tend uic
@@ -47,7 +52,24 @@ meas tran clean_before find vout at=$&ts2
 meas tran loaded find vout at=$&ts3
 meas tran clean_after find vout at=$&ts4
 
-* The code step at the typical corner is 2.5 ps
+* Each load before frame 3 against its switch node before frame 2, the larger
+* of the two differences in mV
+let tl2 = t0 + tf + 19n
+let tl3 = tl2 + tf
+meas tran xp_clean find v(xdut.xtac.xcore.xsource_xp) at=$&tl2
+meas tran xn_clean find v(xdut.xtac.xcore.xsink_xn) at=$&tl2
+meas tran xp_loaded find v(cxp) at=$&tl3
+meas tran xn_loaded find v(cxn) at=$&tl3
+let xp_offset = abs(xp_loaded - xp_clean)
+let xn_offset = abs(xn_loaded - xn_clean)
+let load_offset_mv = 500 * (xp_offset + xn_offset + abs(xp_offset - xn_offset))
+let xp_level_mv = 1000 * xp_clean
+let xn_level_mv = 1000 * xn_clean
+echo "xp_level_mv = $&xp_level_mv"
+echo "xn_level_mv = $&xn_level_mv"
+echo "load_offset_mv = $&load_offset_mv"
+
+* Nominal code step of 2.5 ps
 let shift_lsb = (loaded - (clean_before + clean_after) / 2) / (0.8 / 1024)
 let shift_ps = abs(shift_lsb) * 2.5
 echo "shift_lsb = $&shift_lsb"

@@ -555,3 +555,77 @@ Flow refused its run folder under CI
 ------------------------------------
 
 ``flow/run.sh`` refused any work folder inside the repository, so that the flow's GDS and ODB files could not land among the sources. Under ``signoff run`` the command's folder lies in ``build/signoff``, inside the clone, and the first clean-clone ``.ci/run`` of the flow (on aa07382) gave no flow figures. The script now allows ``build/``, which git ignores, and still refuses every other folder of the repository (clean-clone ``.ci/run`` on 799741e: 0 violations, 0.306 and 0.07 ns).
+
+Switch nodes under added wiring
+-------------------------------
+
+The parasitic bench closed its 100 fF loads onto ``xdut.xtac.xcore.xsource.xp`` and ``xdut.xtac.xcore.xsink.xn``, names that exist only in the schematic hierarchy. In the extracted core the nets are ``xsource_xp`` and ``xsink_xn``, and ngspice makes a new node for a name that does not resolve, so both loads hung on floating nodes and the row read the drift between frames (0.3562 ps, ``.ci/run`` on 799741e). The bench now loads the extracted nets, starts each load at vdd, and prints ``load_offset_mv``, the larger difference between a load and its switch node before the loaded frame, which the ``parasitic_load`` row holds to 5 mV. On the extracted core it reads 0.059 mV. With the two load lines pointed back at the schematic names (a scratch copy of the run's deck, run by plain ngspice), it read 845.9 mV, and the code moved by 0.34 LSB, the drift between frames. With the loads on the real nets, the core as it stood moved the 1 ns code by 6.0 ps (-2.40 LSB at the nominal 2.5 ps step) at tt, against 5 ps (``signoff sim`` of the parasitic bench, extracted core).
+
+Waveforms of that run (the parasitic deck with the core's nets written out) show two parts. As a window opens, the H switch's gate charge leaves through its driver into the switch level, so vswp steps up by about 5.6 mV and vswn down by about 4.5 mV (edges bench, schematic, tt). The levels come from the bias string through about 10 kohm onto 20 pF, so the step lasts the whole window, and the switch nodes follow it: xp sits 6.5 mV higher and xn 4.6 mV lower in the window than before it. A load on the node takes that step's charge out of the window's. On top of that each pair transition spikes the node (xp by +34 mV, xn by +29 and -30 mV) for 0.3 to 0.5 ns, and how much of that charge comes back to C_H depends on how fast the node can move, so on its load. The level step is the part a design can take away without touching the pairs.
+
+The runs below put each change into a scratch copy of the parasitic deck at tt, on the extracted core as it stood with the new circuit added as a schematic with its estimated wire loads, or on the drawn and extracted cell where the table says so. The figure is the change of the 1 ns code in LSB; -2.0 is the 5 ps limit. None of these decks is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - LSB
+     - Other rows
+   * - as it stood
+     - -2.40
+     -
+   * - switch levels from ideal sources
+     - -1.87
+     -
+   * - 60 pF more on vswp and vswn
+     - -2.37
+     - the levels then settle over microseconds, and frames drift
+   * - on-going driver devices twice as wide; off-going half and twice as wide
+     - -3.90; -3.61, -3.13
+     -
+   * - make-before-break from tied NOR and NAND gates
+     - -1.58
+     - offset frame 32 LSB below its line
+   * - inverter on each H input onto 90 and 75 fF on the levels
+     - -1.56
+     - ``offset_line`` -8.78 LSB at tt (-7.07 before)
+   * - as above with drivers of 28 and 11 um, drawn
+     - -0.83
+     - ``offset_line`` -8.46 LSB at tt, ``second_clk_edge`` -6.86 ps at ss_hot
+   * - two inverters (1/0.5 um, then 8/4 um) on each pair's own D input onto 90 and 75 fF, drawn
+     - -1.55
+     - ``second_clk_edge`` -5.56 ps at ss_hot (edges, schematic)
+   * - as above onto 118 and 97 fF
+     - -1.13
+     - ``second_clk_edge`` -5.18 ps at ss_hot
+   * - one inverter on the other pair's D input, in step with the H gate, drawn
+     - -2.54
+     -
+   * - one inverter on wnd for vswp and on wnh for vswn
+     -
+     - ``pair_skew`` 21 to 35 ps
+   * - two inverters on the D inputs, the second releasing through 1 um or a long 0.5 um device
+     - -2.15, -1.98
+     -
+   * - two inverters (3/1.5 um, then 8/8 um) on the D inputs onto 90 and 75 fF
+     - -1.95
+     -
+   * - as above onto 118 and 97 fF
+     - -1.38
+     -
+   * - as above, drawn
+     - -1.35
+     - ``second_clk_edge`` -4.87 ps at ss_hot (reltol 1e-4); the measure bench stopped with "timestep too small" at 4.11 us at ss_cold
+   * - as above onto 123 and 102 fF, drawn
+     -
+     - ``second_clk_edge`` -5.24 ps at ss_hot (reltol 1e-4); ``offset_line`` -5.545 LSB at ss_hot (-5.03 before)
+   * - as above onto 112 and 92 fF, drawn
+     - -1.53
+     - ``second_clk_edge`` -6.01 ps at ss_hot (reltol 1e-4), -4.11 ps (1e-5); the measure bench stopped at 4.92 us at ss_hot
+   * - as above onto 107 and 88 fF, drawn (kept)
+     - @PARLSB@
+     - ``second_clk_edge`` -4.22 ps at ss_hot (1e-5)
+
+A compensation that moves the level in step with the H gate holds xp and xn flat in the window (within 1.9 and 0.7 mV), yet moved the code more: its charge at the closing edge lifts vswp while spd falls, so the D switch turns on later and the closing spike grows (xp +49 mV against +34 mV). Two inverters on the pair's own D input act once the pair has switched, so both pair transitions keep their rails, and the level is back before the shortest window closes. The stronger first inverter keeps that delay short at ss_hot, where the weaker one put ``second_clk_edge`` past its limit. More capacitance moves the 1 ns code less. The other figures did not follow the cap size smoothly. ``second_clk_edge`` at ss_hot read -4.78 ps without the cell at reltol 1e-4 and -4.87 to -6.01 ps with it, and one fF more estimated wiring on kp moved it by more than 1 ps. On the 112 and 92 fF deck it read -6.01, -4.88, -4.11 and -4.02 ps at reltol 1e-4, 2e-5, 1e-5 and 5e-6, and without the cell -4.78, -4.21 and -3.69 ps at the first three, so at 1e-4 the row carried more than a picosecond of the simulator's error, and the edges bench now runs at 1e-5 (about a quarter more time). The measure bench's stops, at 4.11 us at ss_cold and at 4.92 us at ss_hot, both fell while the comparator integrates, which is where ``timestep_margin`` on the pending list has seen every stop; the cell is idle there, so the caps changed the stops only through the simulator's path. The caps stop at 107 and 88 fF, on which the measure bench ran through at all four corners, and 123 fF put the offset frame a tenth further off its line at ss_hot. The cell is ``rail_comp``, drawn right of isrc_n, with its inputs on the wpd and wnd lines, which it lengthens by about 110 and 40 um (22 and 16 fF).
+
+With ``rail_comp`` drawn and extracted, 100 fF on both switch nodes moves the 1 ns code by @PAR@ at tt (parasitic bench). The offset frame reads -6.628, -5.396, -1.265 and -3.916 LSB against its line at tt, ss_hot, ss_cold and ff_cold (-7.072, -5.03, -1.341 and -4.173 before), and the error after correction 9.44, 13.04, 7.735 and 7.714 ps (9.44, 11.07, 7.749 and 8.683 before); these come from ``signoff sim`` of the measure bench on the extracted core, one corner a run. The edges rows hold at every corner at reltol 1e-5 (edges bench, schematic, with the cell's extracted wire loads as estimates).

@@ -622,10 +622,10 @@ The runs below put each change into a scratch copy of the parasitic deck at tt, 
    * - as above onto 112 and 92 fF, drawn
      - -1.53
      - ``second_clk_edge`` -6.01 ps at ss_hot (reltol 1e-4), -4.11 ps (1e-5); the measure bench stopped at 4.92 us at ss_hot
-   * - as above onto 107 and 88 fF, drawn (kept)
-     - @PARLSB@
-     - ``second_clk_edge`` -4.22 ps at ss_hot (1e-5)
+   * - as above onto 107 and 88 fF, drawn
+     -
+     - ``second_clk_edge`` -4.22 ps at ss_hot (1e-5); the measure bench ran through at all four corners, and the parasitic bench stopped at 3.73 us at tt
 
-A compensation that moves the level in step with the H gate holds xp and xn flat in the window (within 1.9 and 0.7 mV), yet moved the code more: its charge at the closing edge lifts vswp while spd falls, so the D switch turns on later and the closing spike grows (xp +49 mV against +34 mV). Two inverters on the pair's own D input act once the pair has switched, so both pair transitions keep their rails, and the level is back before the shortest window closes. The stronger first inverter keeps that delay short at ss_hot, where the weaker one put ``second_clk_edge`` past its limit. More capacitance moves the 1 ns code less. The other figures did not follow the cap size smoothly. ``second_clk_edge`` at ss_hot read -4.78 ps without the cell at reltol 1e-4 and -4.87 to -6.01 ps with it, and one fF more estimated wiring on kp moved it by more than 1 ps. On the 112 and 92 fF deck it read -6.01, -4.88, -4.11 and -4.02 ps at reltol 1e-4, 2e-5, 1e-5 and 5e-6, and without the cell -4.78, -4.21 and -3.69 ps at the first three, so at 1e-4 the row carried more than a picosecond of the simulator's error, and the edges bench now runs at 1e-5 (about a quarter more time). The measure bench's stops, at 4.11 us at ss_cold and at 4.92 us at ss_hot, both fell while the comparator integrates, which is where ``timestep_margin`` on the pending list has seen every stop; the cell is idle there, so the caps changed the stops only through the simulator's path. The caps stop at 107 and 88 fF, on which the measure bench ran through at all four corners, and 123 fF put the offset frame a tenth further off its line at ss_hot. The cell is ``rail_comp``, drawn right of isrc_n, with its inputs on the wpd and wnd lines, which it lengthens by about 110 and 40 um (22 and 16 fF).
+A compensation that moves the level in step with the H gate holds xp and xn flat in the window (within 1.9 and 0.7 mV), yet moved the code more: its charge at the closing edge lifts vswp while spd falls, so the D switch turns on later and the closing spike grows (xp +49 mV against +34 mV). Two inverters on the pair's own D input act once the pair has switched, so both pair transitions keep their rails, and in the window the levels sit within 0.4 to 1.2 mV of their levels before it (112 and 92 fF, edges bench, schematic, reltol 1e-5, all four corners), against 5.6 and -4.2 mV without the cell at ss_hot. The stronger first inverter keeps that delay short at ss_hot, where the weaker one put ``second_clk_edge`` past its limit. More capacitance moves the 1 ns code less. The other figures did not follow the cap size smoothly. ``second_clk_edge`` at ss_hot read -4.78 ps without the cell at reltol 1e-4 and -4.87 to -6.01 ps with it, and one fF more estimated wiring on kp moved it by more than 1 ps. On the 112 and 92 fF deck it read -6.01, -4.88, -4.11 and -4.02 ps at reltol 1e-4, 2e-5, 1e-5 and 5e-6, and without the cell -4.78, -4.21 and -3.69 ps at the first three, so at reltol 1e-4 that row carries more than a picosecond of the simulator's error. The edges bench stays at reltol 1e-4 with the core as it is, where the row reads -4.78 ps at ss_hot. The frame benches' stops (measure at 4.11 us at ss_cold and at 4.92 us at ss_hot, parasitic at 3.73 us at tt) all fell while the comparator integrates, which is where ``timestep_margin`` on the pending list has seen every stop. The cell is idle there, so the caps changed the stops only through the simulator's path, and each size tried stopped one run or another.
 
-With ``rail_comp`` drawn and extracted, 100 fF on both switch nodes moves the 1 ns code by @PAR@ at tt (parasitic bench). The offset frame reads -6.628, -5.396, -1.265 and -3.916 LSB against its line at tt, ss_hot, ss_cold and ff_cold (-7.072, -5.03, -1.341 and -4.173 before), and the error after correction 9.44, 13.04, 7.735 and 7.714 ps (9.44, 11.07, 7.749 and 8.683 before); these come from ``signoff sim`` of the measure bench on the extracted core, one corner a run. The edges rows hold at every corner at reltol 1e-5 (edges bench, schematic, with the cell's extracted wire loads as estimates).
+The 107 and 88 fF version went into the clean-clone ``.ci/run`` of 4c18a22, where the parasitic bench stopped at tt; on ``signoff sim`` runs of the same netlist the measure bench had read the offset frame at -6.628, -5.396, -1.265 and -3.916 LSB against its line at tt, ss_hot, ss_cold and ff_cold (-7.072, -5.03, -1.341 and -4.173 without the cell) and the error after correction at 9.44, 13.04, 7.735 and 7.714 ps (9.44, 11.07, 7.749 and 8.683). A stop is a failed check, so the cell is not in the core, the core is as it was before, and the parasitic row stays listed at 6.0 ps. The cell's schematic and layout script are in 4c18a22 (``cells/rail_comp.sch``, ``layout/rail_comp.tcl``), drawn right of isrc_n with its inputs on the wpd and wnd lines, which it lengthened by about 110 and 40 um (22 and 16 fF). Bringing it back needs the frame benches to run through first, which is the open ``timestep_margin`` item.

@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches sits at the same level whichever branch carries the current. As a window opens, each H switch's gate charge steps its switch level through the driver by about 5 mV, and the node follows that step through the window, so 100 fF on both switch nodes moves the 1 ns code by 6.0 ps against 5 ps (parasitic row, listed in `signoff/pending`). The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of 799741e). Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches sits at the same level whichever branch carries the current. As a window opens, each H switch's gate charge steps its switch level through the driver by about 5 mV, and the node follows that step through the window, so 100 fF on both switch nodes moves the 1 ns code by 6.0 ps against 5 ps (parasitic row, listed in `signoff/pending`). The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of c1202ae). Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -52,11 +52,11 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-The figures come from one `make check` run, the `.ci/run` on a clean clone of 799741e (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. The model bench compares the model, whose parameters come from block runs on the extracted core, with one whole-converter frame on the extracted core, and its INL figure is the model's alone. The logic figures come from RTL simulation in Icarus and the flow figures from the routed SAR logic. A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree. Every analog figure of this run equals that of the previous clean-clone run on 6a4b84c, because no circuit or bench that they come from has changed since.
+The figures come from one `make check` run, the `.ci/run` on a clean clone of c1202ae (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. The model bench compares the model, whose parameters come from block runs on the extracted core, with one whole-converter frame on the extracted core, and its INL figure is the model's alone. The logic figures come from RTL simulation in Icarus and the flow figures from the routed SAR logic. A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree. Every analog figure of this run equals that of the previous clean-clone run on 799741e except the parasitic row's, because no circuit or other bench that they come from has changed since; the parasitic bench now loads the extracted switch nodes.
 
 <!-- results: written by scripts/datasheet.py -->
 
-Figures from .ci/run on a clean clone of 799741e.
+Figures from .ci/run on a clean clone of c1202ae.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Figures from .ci/run on a clean clone of 799741e.
 | the same error, stretch goal | at most 10 ps | 9.44 | 11.07 | 7.749 | 8.683 | measure (extracted) | missed, stretch |
 | code step from the offset and slope characterisation frames, nominal 2.5 ps | 2.375 to 2.625 ps | 2.56 | - | - | - | measure (extracted) | met |
 | raw code for a 2.0 ns interval stays below full scale | at most 1022 LSB | 850 | 775 | 778 | 943 | measure (extracted) | met |
-| change of the 1 ns result when 100 fF is added at the node between the steering switches | at most 5 ps | 0.3562 | - | - | - | parasitic (extracted) | met |
+| change of the 1 ns result when 100 fF is added at the node between the steering switches | at most 5 ps | 6.008 | - | - | - | parasitic (extracted) | missed, pending |
 | frames at 1 MS/s with a 16 MHz conversion clock that give no valid code | at most 0 frames | 0 | 0 | 0 | 0 | measure (extracted) | met |
 | integrator settling error at the first comparison | at most 0.5 LSB | 0.2697 | 2.966 | 0.4589 | 0.06771 | measure (extracted) | missed, pending |
 | mean power from every supply and reference pin at 1 MS/s | at most 1000 uW | 820 | - | - | - | measure (extracted) | met |
@@ -89,6 +89,7 @@ The project's own rows:
 | step of the source's switch node when the current moves from C_H to the dump | at most 1 mV | 0.5455 | - | - | - | source (schematic) | met |
 | step of the sink's switch node when the current moves from C_H to the dump | at most 1 mV | 0.9381 | - | - | - | source (schematic) | met |
 | phase margin of the regulator that holds both dumps at vcm, with both currents in the dump | at least 60 deg | 71.23 | 72.07 | 65.14 | 70.84 | source (schematic) | met |
+| each 100 fF load of the parasitic bench sits at its switch node's level before the loaded frame, so it hangs on the extracted net | at most 5 mV | 0.0586 | - | - | - | parasitic (extracted) | met |
 | code of a frame with clk and no Q event: the window is still open when arm falls | at least 1023 LSB | 1023 | - | - | - | parasitic (extracted) | met |
 | code of a frame with a Q event and no clk: no window opens | at most 0 LSB | 0 | - | - | - | parasitic (extracted) | met |
 | window error with CLK high for only 0.4 ns and Q at 1.8 ns: the window follows edges, not levels | -5 to 5 ps | -3.118 | -1.046 | 0.1199 | -1.887 | edges (schematic) | met |
@@ -113,7 +114,7 @@ Figures that the benches print beside their rows:
 
 The error with q2 rising reads 8.7 ps at tt (measure_q2 from `make q2`, schematic), from a run made before the core was drawn, and it has not been repeated on the extracted core.
 
-The correction's error fell from 19.4, 52.2, 15.3 and 15.7 ps (tt, ss_hot, ss_cold, ff_cold) in the run before the pair drivers were drawn at their pairs and the window chain was rebuilt. The offset frame, a zero interval, still reads a few LSB below the line through the 0.5 and 1.0 ns frames, because the steering pair's own transient after opening has not settled when a zero-interval window closes, and that row stays listed. The design notes give the single-frame runs behind the repair ("Short windows on the drawn core", "Source and sink pairs switching apart" and "Common mode in reset").
+The correction's error fell from 19.4, 52.2, 15.3 and 15.7 ps (tt, ss_hot, ss_cold, ff_cold) in the run before the pair drivers were drawn at their pairs and the window chain was rebuilt. The offset frame, a zero interval, still reads a few LSB below the line through the 0.5 and 1.0 ns frames, because the steering pair's own transient after opening has not settled when a zero-interval window closes, and that row stays listed. The design notes give the single-frame runs behind the repair ("Short windows on the drawn core", "Source and sink pairs switching apart" and "Common mode in reset"). 100 fF on both switch nodes moves the 1 ns code by 6.008 ps against 5 ps, so the parasitic row is listed; the design notes give its runs and the compensation cell that met it but stopped the frame benches ("Switch nodes under added wiring").
 
 The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results, on the schematic before the dump regulator, are in the design notes.
 
@@ -149,14 +150,14 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores (799741e), the whole of `make check` took 55 minutes of wall time and 292 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. That is 130 CPU minutes more than the run on 6a4b84c. The model bench and the model fault take 8 to 9 minutes a corner each and the flow about 4 CPU minutes, which makes about 72, and the rest of the rise has not been traced. On 2 cores the run would take about 150 minutes, over the 120 at which such a machine stops CI. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
+In `.ci/run` on a clean clone with 8 cores (c1202ae), the whole of `make check` took 55 minutes of wall time and 296 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. The run on 799741e took 292 CPU minutes, 130 more than the run on 6a4b84c. The model bench and the model fault take 8 to 9 minutes a corner each and the flow about 4 CPU minutes, which makes about 72, and the rest of the rise has not been traced. On 2 cores the run would take about 150 minutes, over the 120 at which such a machine stops CI. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
 
 The results tables above, the datasheet's tables and its plots are written by `scripts/datasheet.py` from the `build/signoff` folder of a run, after `make`, with a label that names the run. It needs matplotlib, which the build does not install:
 
     python3 -m venv /tmp/venv && /tmp/venv/bin/pip install matplotlib
     /tmp/venv/bin/python scripts/datasheet.py build/signoff "make check on COMMIT"
 
-The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of 799741e, with that run as the label.
+The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of c1202ae, with that run as the label.
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

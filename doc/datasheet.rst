@@ -46,7 +46,7 @@ Pins
      - 00 normal, 01 offset characterisation, 10 slope characterisation.
    * - clk_off, clk_offd
      - input
-     - Characterisation edges. clk_offd follows clk_off by the delay of the chip's ring (0 or 1.6 ns) and carries the Q event's polarity.
+     - Characterisation edges. clk_offd follows clk_off by the delay of the chip's ring (0 or 1.6 ns) and carries the Q event's polarity. clk_off comes with the edge rate of clk and clk_offd with that of the Q event.
    * - cclk
      - input
      - 16 MHz conversion clock.
@@ -100,7 +100,7 @@ The raw code is the interval times a slope plus a pedestal, and both move with t
 2. Set mode to 10 (slope). clk_offd now follows clk_off by the ring's 1.6 ns, which gives the slope code.
 3. Set mode to 00 and measure. The step is 1600 ps / (slope code - offset code), and each code converts to the time (code - offset code) x step.
 
-The characterisation edges cross the same mux, XOR and capture cells as q1 and q2, with the Q event's polarity. One offset and slope pair is therefore needed for each selq and qrise setting, and at each supply setting. ``tcl/correct.tcl`` (package ``kagtac::correct``) does the arithmetic and is covered by ``tests/correct.test``. The correction trusts the ring's delay, so any error in the 1.6 ns scales every result by the same fraction. For example, a ring 16 ps long reads every interval 1 % short.
+The characterisation edges cross the same mux, XOR and capture cells as q1 and q2, with the Q event's polarity. clk_off and clk_offd must reach their pins with the edge rates of clk and of the Q event, because a slower edge is caught later and the correction removes only what the two paths share. One offset and slope pair is therefore needed for each selq and qrise setting, at each supply setting, and again whenever the die temperature has moved since the last pair. ``tcl/correct.tcl`` (package ``kagtac::correct``) does the arithmetic and is covered by ``tests/correct.test``. The correction trusts the ring's delay, so any error in the 1.6 ns scales every result by the same fraction. For example, a ring 16 ps long reads every interval 1 % short.
 
 As a worked example we take the measure bench at tt (extracted core, ``.ci/run`` on a clean clone of c1202ae). The offset frame read 69 and the slope frame 694, so the step is 1600 / (694 - 69) = 2.560 ps. The 1.0 ns frame read 460, which corrects to (460 - 69) x 2.56 = 1000.96 ps, and the 0.5 ns frame read 268, which corrects to 509.44 ps. That 9.44 ps is the largest error at tt over the five judged intervals. In Tcl:
 

@@ -41,7 +41,7 @@ A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_c
 | selq | input | 0 measures q1, 1 measures q2 |
 | qrise | input | 1 when the Q event is a rising edge, 0 when it is falling |
 | mode1, mode0 | input | 00 normal, 01 offset characterisation, 10 slope characterisation |
-| clk_off, clk_offd | input | characterisation edges; clk_offd follows clk_off by the ring's delay (0 or 1.6 ns) with the Q event's polarity |
+| clk_off, clk_offd | input | characterisation edges; clk_offd follows clk_off by the ring's delay (0 or 1.6 ns) with the Q event's polarity, and each comes with the edge rate of the pin it stands in for (clk, the Q event) |
 | cclk | input | 16 MHz conversion clock |
 | rst_n | input | asynchronous reset, active low; hold it low for at least 0.7 us after the supplies are up |
 | arm | output | high during the cycle in which clk and the Q event must arrive (clk 5 to 50 ns after arm rises) |

@@ -63,10 +63,6 @@ meas tran xn_loaded find v(cxn) at=$&tl3
 let xp_offset = abs(xp_loaded - xp_clean)
 let xn_offset = abs(xn_loaded - xn_clean)
 let load_offset_mv = 500 * (xp_offset + xn_offset + abs(xp_offset - xn_offset))
-let xp_level_mv = 1000 * xp_clean
-let xn_level_mv = 1000 * xn_clean
-echo "xp_level_mv = $&xp_level_mv"
-echo "xn_level_mv = $&xn_level_mv"
 echo "load_offset_mv = $&load_offset_mv"
 
 * Nominal code step of 2.5 ps

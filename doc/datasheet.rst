@@ -274,7 +274,7 @@ These items stand in ``signoff/pending``. Their figures come from the ``.ci/run`
 
 - The integrator does not settle to 0.5 LSB at ss_hot. It moves 2.966 LSB over the last cycle before the sample in the measure bench and 3.47 LSB in the core bench (both extracted core). The error row is measured on the same frames and still reads 11.07 ps at ss_hot.
 - The timing noise estimate reads 2.049 ps rms at tt against 2 ps (noise bench, schematic).
-- 100 fF on both switch nodes (the node between each pair's steering switches) moves the 1 ns code by 6.008 ps at tt against 5 ps (parasitic bench, extracted core). As a window opens, each H switch's gate charge steps its switch level by about 5 mV, and the node follows that step through the window.
+- 100 fF on both switch nodes (the node between each pair's steering switches) moves the 1 ns code by 6.008 ps at tt against 5 ps (parasitic bench, extracted core). As a window opens, each H switch's gate charge steps its switch level (vswp by 6.1 mV and vswn by -4.5 mV at tt, edges bench, schematic), and the node follows that step through the window.
 - The offset frame reads -7.072, -5.03, -1.341 and -4.173 LSB at tt, ss_hot, ss_cold and ff_cold against the line through the 0.5 and 1.0 ns frames, where 2 LSB is allowed (measure bench, extracted core). The steering pair's own transient at opening has not settled when a zero-interval window closes. The error row includes this offset.
 - The corrected error misses the 10 ps stretch goal at ss_hot (11.07 ps). The stretch goal gates nothing.
 - The loop, noise, source and edges benches build their circuits from the core's cells and run on the cell schematics, because the extracted core has no port at the nodes that they probe.

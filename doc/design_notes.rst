@@ -561,7 +561,7 @@ Switch nodes under added wiring
 
 The parasitic bench closed its 100 fF loads onto ``xdut.xtac.xcore.xsource.xp`` and ``xdut.xtac.xcore.xsink.xn``, names that exist only in the schematic hierarchy. In the extracted core the nets are ``xsource_xp`` and ``xsink_xn``, and ngspice makes a new node for a name that does not resolve, so both loads hung on floating nodes and the row read the drift between frames (0.3562 ps, ``.ci/run`` on 799741e). The bench now loads the extracted nets, starts each load at vdd, and prints ``load_offset_mv``, the larger difference between a load and its switch node before the loaded frame, which the ``parasitic_load`` row holds to 5 mV. On the extracted core it reads 0.059 mV. With the two load lines pointed back at the schematic names (a scratch copy of the run's deck, run by plain ngspice), it read 845.9 mV, and the code moved by 0.34 LSB, the drift between frames. With the loads on the real nets, the core as it stood moved the 1 ns code by 6.0 ps (-2.40 LSB at the nominal 2.5 ps step) at tt, against 5 ps (``signoff sim`` of the parasitic bench, extracted core).
 
-Waveforms of that run (the parasitic deck with the core's nets written out) show two parts. As a window opens, the H switch's gate charge leaves through its driver into the switch level, so vswp steps up by about 5.6 mV and vswn down by about 4.5 mV (edges bench, schematic, tt). The levels come from the bias string through about 10 kohm onto 20 pF, so the step lasts the whole window, and the switch nodes follow it: xp sits 6.5 mV higher and xn 4.6 mV lower in the window than before it. A load on the node takes that step's charge out of the window's. On top of that each pair transition spikes the node (xp by +34 mV, xn by +29 and -30 mV) for 0.3 to 0.5 ns, and how much of that charge comes back to C_H depends on how fast the node can move, so on its load. The level step is the part a design can take away without touching the pairs.
+Waveforms of that run (the parasitic deck with the core's nets written out) show two parts. As a window opens, the H switch's gate charge leaves through its driver into the switch level, so vswp steps up by 6.1 mV and vswn down by 4.5 mV (edges bench, schematic, tt, ``.ci/run`` on a clean clone of c1202ae). The levels come from the bias string through about 10 kohm onto 20 pF, so the step lasts the whole window, and the switch nodes follow it: xp sits 6.5 mV higher and xn 4.6 mV lower in the window than before it. A load on the node takes that step's charge out of the window's. On top of that each pair transition spikes the node (xp by +34 mV, xn by +29 and -30 mV) for 0.3 to 0.5 ns, and how much of that charge comes back to C_H depends on how fast the node can move, so on its load. The level step is the part a design can take away without touching the pairs.
 
 The runs below put each change into a scratch copy of the parasitic deck at tt, on the extracted core as it stood with the new circuit added as a schematic with its estimated wire loads, or on the drawn and extracted cell where the table says so. The figure is the change of the 1 ns code in LSB; -2.0 is the 5 ps limit. None of these decks is committed.
 

@@ -17,7 +17,7 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
 
 # The integrator core in one netlist, for its own configuration
-CORE_CELLS := drivers_p drivers_n isrc_p isrc_n dump_reg integ ota
+CORE_CELLS := drivers_p drivers_n rail_comp isrc_p isrc_n dump_reg integ ota
 build/tac_core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_CELLS)) spice/tac_core.spice
 	cat $^ > $@
 

@@ -7,6 +7,7 @@ edges: edge path window, skew and edge cases
 .include ../build/xschem/bias.spice
 .include ../build/xschem/drivers_p.spice
 .include ../build/xschem/drivers_n.spice
+.include ../build/xschem/rail_comp.spice
 .include ../build/xschem/isrc_p.spice
 .include ../build/xschem/isrc_n.spice
 .include ../build/xschem/dump_reg.spice
@@ -14,7 +15,11 @@ edges: edge path window, skew and edge cases
 
 .param vdd=1.2
 .csparam vdd={vdd}
-.option method=gear reltol=1e-4
+* The window figures are differences of interpolated crossing times. At reltol 1e-4
+* second_clk_edge at ss, 125 C moved by more than 1 ps with 1 fF more wiring, and from
+* 1e-5 to 5e-6 it moves by about 0.1 ps, so the deck runs at 1e-5, which takes about a
+* quarter more time (design notes, "Switch nodes under added wiring").
+.option method=gear reltol=1e-5
 
 * Supplies
 vvddd vddd 0 {vdd}
@@ -104,11 +109,12 @@ xdut vddd vssd clk q1 q2 clk_off clk_offd selq qrise mode1 mode0 arm rs
 xlwopen wopen vssd cap_cmim w=2.6u l=2.6u
 xlwlive wlive vssd cap_cmim w=2.6u l=2.6u
 
-* Pair drivers and the steering pairs they drive
+* Pair drivers, the switch-level compensation and the steering pairs they drive
 * C_H stands in for the integrator, reset to vcm through 1 kohm so that the
 * long windows of slots 5 and 6 do not pull the pairs out of saturation.
 xsource_drivers wph wpd vdda vssa vswp sph spd drivers_p
 xsink_drivers wnh wnd vssa vswn snh snd drivers_n
+xcomp wpd wnd vdda vssa vswp vswn rail_comp
 xsource vdda vssa vbp vcp sph spd chp dump isrc_p
 xsink vdda vssa vbn vcn snh snd chn dump isrc_n
 xdump vdda vssa iota vbn vcm dump dump dump_reg
@@ -229,7 +235,7 @@ let p_close_share = (p_close - swp_level) / (vdd - swp_level)
 let n_open_share = n_open / swn_level
 let n_close_share = n_close / swn_level
 
-* Charge pushed into vswp and vswn by the opening and closing edges (1.6 ns case)
+* Steps of vswp and vswn at the opening and closing edges (1.6 ns case)
 let t_close = close[12]
 let t_open = t_close - window[12] * 1e-12
 let before_open = t_open - 0.1n
@@ -244,10 +250,10 @@ meas tran n_a find v(vswn) at=$&before_open
 meas tran n_b find v(vswn) at=$&after_open
 meas tran n_c find v(vswn) at=$&before_close
 meas tran n_d find v(vswn) at=$&after_close
-let swp_open_fc = (p_b - p_a) * 20e3
-let swp_close_fc = (p_d - p_c) * 20e3
-let swn_open_fc = (n_b - n_a) * 20e3
-let swn_close_fc = (n_d - n_c) * 20e3
+let swp_open_mv = (p_b - p_a) * 1e3
+let swp_close_mv = (p_d - p_c) * 1e3
+let swn_open_mv = (n_b - n_a) * 1e3
+let swn_close_mv = (n_d - n_c) * 1e3
 
 * Switch gate edges, 10 to 90% of each swing (1.6 ns case)
 let p_low = swp_level + 0.1 * (vdd - swp_level)
@@ -293,7 +299,7 @@ foreach name window_1ns_ps skew_ps q2_rise_skew_ps short_high_ps second_edge_ps 
   let index = index + 1
 end
 print p_open_share p_close_share n_open_share n_close_share
-print swp_open_fc swp_close_fc swn_open_fc swn_close_fc
+print swp_open_mv swp_close_mv swn_open_mv swn_close_mv
 print sph_open_ps sph_close_ps snh_open_ps snh_close_ps
 let skew_open_zero_ps = skews[0]
 let skew_close_zero_ps = skews[1]

@@ -70,3 +70,13 @@ cl0 code0 0 10f
 clv valid 0 10f
 cla arm 0 10f
 
+
+* Step guard. A time step of 0.5 to 1 ns into the comparator's regeneration can fail
+* Newton, and every shorter retry from that point then failed too, which ended runs with
+* "timestep too small" (design notes, "Frame benches close to a timestep stop"). While
+* the comparator is clocked (clkb low) and its latch has not resolved (oa and ob less
+* than half a supply apart), this 1 pF dummy follows a 200 MHz sine, so the truncation
+* error control holds the step near 0.2 ns. Otherwise its source is zero. It reads
+* three comparator nets and loads none of them.
+bguard sguard 0 v = (1 - v(xdut.xadc.xcmp.clkb)/{vdd}) * max(0, 1 - abs(v(xdut.xadc.xcmp.oa) - v(xdut.xadc.xcmp.ob))/(0.5*{vdd})) * sin(2*3.14159265*200e6*time)
+cguard sguard 0 1p

@@ -235,6 +235,10 @@ Writing iref and vref in the frame rig as parameters of the same value (10 uA an
 
 With the drivers drawn at the pairs, the measure bench at ss_cold stopped the same way at 6.67 us, 5 ns after a falling cclk edge in a conversion (extracted core). The same deck with ``.option rshunt=1e12``, which puts 1 Tohm from every node to ground, ran through, and at tt that option moved no code and no sampled output by more than 0.29 LSB (measure bench, extracted core, plain ngspice on the deck that ``signoff sim`` prepared, with and without the option). With that option set, the ``make check`` run then stopped the measure bench at ss_hot instead, at 8.80 us, again 6 ns after a falling cclk edge in a conversion. On that deck ``itl4=100`` and ``gmin=1e-10`` stopped at the same point, while ``rshunt=1e9`` and ``cshunt=1e-16`` (0.1 fF from every node to ground) ran through. Against the frames before the stop, cshunt=1e-16 moved every sampled output up by 0.8 to 1.3 mV (1.0 to 1.6 LSB, alike in every frame, so the correction removes it) and rshunt=1e9 moved them by -0.3 to +0.7 mV. A clean-clone run with rshunt=1e12 and cshunt=1e-16 for every bench then stopped the measure bench at tt (5.73 us), and it moved the edges bench's window errors at ss_hot by up to 1.9 ps, which took the second CLK edge row to -4.98 ps against its 5 ps. cshunt=1e-15 stopped the measure bench at ss_cold during the supply ramp, and cshunt=5e-16 with rshunt=1e12 ran the measure bench through at all four corners (plain ngspice on the decks of that run). The frame rig now sets rshunt=1e12 and cshunt=5e-16 for the frame benches alone, and the block benches run without them. 0.5 fF is below the wiring that every node of the converter carries, but it is not free: at tt it moved the sampled outputs of the measure bench by +2.5 to +4.4 mV (3 to 6 LSB) against the same deck with rshunt alone, mostly alike in every frame, so the correction removes most of it. The stop itself is not traced, and a change of rounding may bring it back.
 
+The stop was then traced on the measure deck that stopped at ss_hot at 4.92 us (the core with ``rail_comp`` at 112 and 92 fF, see "Switch nodes under added wiring"; plain ngspice on the deck that ``signoff sim`` prepared, every node saved from 4.90 us). The last accepted steps were 0.42, 0.83 and 0.53 ns long, taken while the latch had just begun to regenerate (oa and ob at 0.16 and 0.19 V, pa and pb at 0.58 and 0.62 V). The next step failed Newton, and so did every retry down to 1.25e-20 s, 1,313 iterations at that timepoint; after the stop every device current and node voltage reads NaN, and ngspice names no node ("cause unrecorded"). The same deck with one added breakpoint, a corner in the vref source 10 ps after the last accepted point or at 4.92195 us, so that no node is added, ran through both times. Inside the regenerations that completed, the steps were 0.1 to 0.5 ns. So a long step into the regeneration can fail Newton, and the shorter retries from that point then fail too. Why the retries do not recover was not traced in ngspice.
+
+The frame rig therefore carries a step guard: while the comparator is clocked (clkb low) and its latch is unresolved (oa and ob less than half a supply apart), a 1 pF dummy capacitor follows a 200 MHz sine, so the truncation-error control holds the step near 0.2 ns there (0.22 ns at reltol 5e-4 and 0.27 ns at 1e-3 in a deck of the guard alone). It reads clkb, oa and ob and loads no node of the macro, and it is idle for the rest of the frame. With it the two decks that had stopped, the measure bench at ss_hot above and the parasitic bench at tt with 107 and 88 fF, ran through (plain ngspice on their decks). Whether other regenerations keep enough margin at 0.2 ns is not known beyond the runs made since.
+
 Integrator core layout
 ----------------------
 
@@ -628,4 +632,33 @@ The runs below put each change into a scratch copy of the parasitic deck at tt, 
 
 A compensation that moves the level in step with the H gate holds xp and xn flat in the window (within 1.9 and 0.7 mV), yet moved the code more: its charge at the closing edge lifts vswp while spd falls, so the D switch turns on later and the closing spike grows (xp +49 mV against +34 mV). Two inverters on the pair's own D input act once the pair has switched, so both pair transitions keep their rails, and in the window the levels sit within 0.4 to 1.2 mV of their levels before it (112 and 92 fF, edges bench, schematic, reltol 1e-5, all four corners), against 5.6 and -4.2 mV without the cell at ss_hot. The stronger first inverter keeps that delay short at ss_hot, where the weaker one put ``second_clk_edge`` past its limit. More capacitance moves the 1 ns code less. The other figures did not follow the cap size smoothly. ``second_clk_edge`` at ss_hot read -4.78 ps without the cell at reltol 1e-4 and -4.87 to -6.01 ps with it, and one fF more estimated wiring on kp moved it by more than 1 ps. On the 112 and 92 fF deck it read -6.01, -4.88, -4.11 and -4.02 ps at reltol 1e-4, 2e-5, 1e-5 and 5e-6, and without the cell -4.78, -4.21 and -3.69 ps at the first three, so at reltol 1e-4 that row carries more than a picosecond of the simulator's error. The edges bench stays at reltol 1e-4 with the core as it is, where the row reads -4.78 ps at ss_hot. The frame benches' stops (measure at 4.11 us at ss_cold and at 4.92 us at ss_hot, parasitic at 3.73 us at tt) all fell while the comparator integrates, which is where ``timestep_margin`` on the pending list has seen every stop. The cell is idle there, so the caps changed the stops only through the simulator's path, and each size tried stopped one run or another.
 
-The 107 and 88 fF version went into the clean-clone ``.ci/run`` of 4c18a22, where the parasitic bench stopped at tt; on ``signoff sim`` runs of the same netlist the measure bench had read the offset frame at -6.628, -5.396, -1.265 and -3.916 LSB against its line at tt, ss_hot, ss_cold and ff_cold (-7.072, -5.03, -1.341 and -4.173 without the cell) and the error after correction at 9.44, 13.04, 7.735 and 7.714 ps (9.44, 11.07, 7.749 and 8.683). A stop is a failed check, so the cell is not in the core, the core is as it was before, and the parasitic row stays listed at 6.0 ps. The cell's schematic and layout script are in 4c18a22 (``cells/rail_comp.sch``, ``layout/rail_comp.tcl``), drawn right of isrc_n with its inputs on the wpd and wnd lines, which it lengthened by about 110 and 40 um (22 and 16 fF). Bringing it back needs the frame benches to run through first, which is the open ``timestep_margin`` item.
+The 107 and 88 fF version went into the clean-clone ``.ci/run`` of 4c18a22, where the parasitic bench stopped at tt; on ``signoff sim`` runs of the same netlist the measure bench had read the offset frame at -6.628, -5.396, -1.265 and -3.916 LSB against its line at tt, ss_hot, ss_cold and ff_cold (-7.072, -5.03, -1.341 and -4.173 without the cell) and the error after correction at 9.44, 13.04, 7.735 and 7.714 ps (9.44, 11.07, 7.749 and 8.683). A stop is a failed check, so the cell is not in the core, the core is as it was before, and the parasitic row stays listed at 6.0 ps. The cell's schematic and layout script are in 4c18a22 (``cells/rail_comp.sch``, ``layout/rail_comp.tcl``), drawn right of isrc_n with its inputs on the wpd and wnd lines, which it lengthened by about 110 and 40 um (22 and 16 fF). Bringing it back needed the frame benches to run through first.
+
+With the step guard in the frame rig (see "Frame benches close to a timestep stop") the 107 and 88 fF cell is back in the core as drawn in 4c18a22, and the edges bench runs at reltol 1e-5 again. The parasitic bench reads 3.913 ps at tt, and the measure bench ran through at all four corners. The guard itself moves the frame benches' figures, so the table compares both cores with it (``signoff sim`` of the measure bench, extracted core; the first column is the ``.ci/run`` on a clean clone of c1202ae). Each cell gives the offset frame against its line in LSB, then the error after correction in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core before, no guard
+     - Core before, guard
+     - With rail_comp, guard
+   * - tt
+     - -7.072, 9.44
+     - -7.461, 12.0
+     - -6.565, 9.44
+   * - ss_hot
+     - -5.03, 11.07
+     - -4.91, 11.07
+     - -5.124, 13.04
+   * - ss_cold
+     - -1.341, 7.749
+     - -1.73, 7.735
+     - -2.266, 8.824
+   * - ff_cold
+     - -4.173, 8.683
+     - -4.183, 8.683
+     - -3.557, 7.714
+
+The settling figure at ss_hot reads 3.015 LSB before and 3.014 LSB with the cell, and at ss_cold 0.485 and 0.493 LSB (limit 0.5). At ss_cold the offset frame against its line moves with the pattern of time steps while the comparator decides, which falls in the integrator's reset: on the same deck with the cell it read -1.265 LSB without the guard and -2.266, -2.56 and -1.38 LSB with the guard at 200, 400 and 800 MHz (steps near 0.2, 0.1 and 0.05 ns), and on the core before -1.341, -1.73 and -2.331 LSB without it and at 200 and 400 MHz. The readings do not converge as the step shrinks, so at ss_cold the bench resolves that figure to about 0.6 LSB either way, the row sits within that of its limit on both cores, and the cell's share there is below what the bench resolves. The committed guard runs at 200 MHz, chosen for its cost before these runs, where ss_cold reads -2.266 LSB with the cell. At tt, where the listed figure of the row stands, the cell takes the offset frame 0.9 LSB nearer its line.
+

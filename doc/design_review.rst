@@ -181,3 +181,6 @@ The first cut changed the plan in the places below, each driven by a simulated f
    * - C_F and C_pre units of 5.6 um in place of 5.69 um
      - With the offset frame nearer its line the step at tt read 2.636 ps, over the 2.625 ps of its row
      - ``measure`` (``step``)
+   * - ``rail_comp``: inverters on each pair's D input drive a cap_cmim on vswp or vswn
+     - Each H gate's charge stepped its switch level through the window; 100 fF on the switch nodes moved the 1 ns code 6.0 ps
+     - ``parasitic``, ``edges``, ``measure``

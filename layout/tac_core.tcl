@@ -22,7 +22,7 @@ foreach name {inp inn outp outn vcm ibias cmr cmrb vdda vssa} {
     set otapin($name) [box values]
 }
 
-set cells {isrc_p dump_reg isrc_n integ drivers_p drivers_n}
+set cells {isrc_p dump_reg isrc_n integ drivers_p drivers_n rail_comp}
 foreach cell $cells {
     core::build $cell
     core::write $cell
@@ -32,15 +32,15 @@ cellname create tac_core
 load tac_core
 
 # Placement: the integrator at the origin, the current sources with the dump
-# regulator between them above its C_H array, a channel of Metal3 lines
-# above them, and the OTA right of the integrator with its inputs level with
+# regulator between them above its C_H array, the switch-level compensation
+# right of the sink, a channel of Metal3 lines above them, and the OTA right of the integrator with its inputs level with
 # the axis. The sources and the regulator sit at heights that put their dump
 # pins on one line.
 lassign $otapin(inp) x1 y1 x2 y2
 lassign $otapin(inn) x1 low x2 high
 set otay [core::snap [expr {$core::axis - ($y1 + $y2 + $low + $high) / 4.0}]]
 array set origin [list integ {0 0} isrc_p {30 127.5} dump_reg {68.2 147.3} isrc_n {112 130} \
-                  ota [list 318 $otay]]
+                  rail_comp {151.6 124.5} ota [list 318 $otay]]
 
 # Each driver cell sits on top of its pair, its west output column one step
 # east of the pair's rail riser and its bottom 2.1 um above the pair's pins,

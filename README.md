@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches sits at the same level whichever branch carries the current. As a window opens, each H switch's gate charge steps its switch level through the driver (vswp by 6.1 mV and vswn by -4.5 mV at tt, edges bench, schematic, `.ci/run` on a clean clone of c1202ae), and the node follows that step through the window, so 100 fF on both switch nodes moves the 1 ns code by 6.0 ps against 5 ps (parasitic row, listed in `signoff/pending`). The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of c1202ae). Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches sits at the same level whichever branch carries the current. As a window opens, each H switch's gate charge steps its switch level through the driver, and `rail_comp` takes that charge back through a cap_cmim once the pair has switched, so in the window each level sits within 1 mV of its level before it (vswp -0.52 to +0.18 mV and vswn +0.29 to +0.91 mV over the four corners, edges bench, schematic, CILABEL; without the cell +6.1 and -4.5 mV at tt in the `.ci/run` on a clean clone of c1202ae). The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of c1202ae). Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -16,12 +16,12 @@ A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_c
                 ▲                                                                                  │
                 └─────────────────────────── comparator decision ◄─────────────────────────────────┘
                 └─► code[9:0], valid
- tac_core (the integrator core): drivers_p, drivers_n, isrc_p, isrc_n, dump_reg, integ, ota
+ tac_core (the integrator core): drivers_p, drivers_n, rail_comp, isrc_p, isrc_n, dump_reg, integ, ota
 ```
 
 | Level | Source | Contents |
 |---|---|---|
-| leaf cells | `cells/*.sch` (xschem) | bias, drivers_p, drivers_n, isrc_p, isrc_n, dump_reg, integ, ota, comparator, dac_array |
+| leaf cells | `cells/*.sch` (xschem) | bias, drivers_p, drivers_n, rail_comp, isrc_p, isrc_n, dump_reg, integ, ota, comparator, dac_array |
 | edge path | `spice/edge_path.spice` | kit stdcell instances |
 | levels | `spice/tac_core.spice`, `tac.spice`, `sar_adc.spice`, `kagtac.spice` | hand-written SPICE |
 | logic | `rtl/sar_logic.sv`, `spice/sar_io.spice` | frame sequencer and SAR register, run in ngspice through d_cosim and Icarus |
@@ -114,7 +114,7 @@ Figures that the benches print beside their rows:
 
 The error with q2 rising reads 8.7 ps at tt (measure_q2 from `make q2`, schematic), from a run made before the core was drawn, and it has not been repeated on the extracted core.
 
-The correction's error fell from 19.4, 52.2, 15.3 and 15.7 ps (tt, ss_hot, ss_cold, ff_cold) in the run before the pair drivers were drawn at their pairs and the window chain was rebuilt. The offset frame, a zero interval, still reads a few LSB below the line through the 0.5 and 1.0 ns frames, because the steering pair's own transient after opening has not settled when a zero-interval window closes, and that row stays listed. The design notes give the single-frame runs behind the repair ("Short windows on the drawn core", "Source and sink pairs switching apart" and "Common mode in reset"). 100 fF on both switch nodes moves the 1 ns code by 6.008 ps against 5 ps, so the parasitic row is listed; the design notes give its runs and the compensation cell that met it but stopped the frame benches ("Switch nodes under added wiring").
+The correction's error fell from 19.4, 52.2, 15.3 and 15.7 ps (tt, ss_hot, ss_cold, ff_cold) in the run before the pair drivers were drawn at their pairs and the window chain was rebuilt. The offset frame, a zero interval, still reads a few LSB below the line through the 0.5 and 1.0 ns frames, because the steering pair's own transient after opening has not settled when a zero-interval window closes, and that row stays listed. The design notes give the single-frame runs behind the repair ("Short windows on the drawn core", "Source and sink pairs switching apart" and "Common mode in reset"). Without `rail_comp`, 100 fF on both switch nodes moved the 1 ns code by 6.0 ps against 5 ps; the design notes give the runs behind the cell ("Switch nodes under added wiring"). The frame rig holds the time step near 0.2 ns while the comparator decides, because a longer step there had stopped runs with "timestep too small" ("Frame benches close to a timestep stop").
 
 The crossings of the specification's ranges that the locked corners leave out run from `make crossings` (`crossings/kagtac_crossings.toml`), outside CI. Their results, on the schematic before the dump regulator, are in the design notes.
 
@@ -128,7 +128,7 @@ The `logic` bench (`rtl/tb/`) drives the model through 300 frames with random in
 
 ## Layout
 
-The integrator core (tac_core) is drawn in Magic by `layout/tac_core.tcl` and one script per cell, which place the kit's device generators and draw the straps net by net. C_H+ and C_H- are one common-centroid array of 23.45 um units with a ring of dummies, C_F and C_pre of both halves share one array of 5.6 um units with dummies, the OTA's input pair, the regulator's pair and the mirrors are interdigitated with dummies at the ends, and each pair's drivers sit directly above it. The core measures about 543 by 245 um and passes the kit's KLayout DRC and LVS (`signoff run signoff/tac_core.toml`). `scripts/layout_png.py` renders the picture below from `build/layout/tac_core.gds`.
+The integrator core (tac_core) is drawn in Magic by `layout/tac_core.tcl` and one script per cell, which place the kit's device generators and draw the straps net by net. C_H+ and C_H- are one common-centroid array of 23.45 um units with a ring of dummies, C_F and C_pre of both halves share one array of 5.6 um units with dummies, the OTA's input pair, the regulator's pair and the mirrors are interdigitated with dummies at the ends, and each pair's drivers sit directly above it, and rail_comp sits right of isrc_n. The core measures about 543 by 245 um and passes the kit's KLayout DRC and LVS (`signoff run signoff/tac_core.toml`). `scripts/layout_png.py` renders the picture below from `build/layout/tac_core.gds`.
 
 ![tac_core layout](doc/tac_core_layout.png)
 

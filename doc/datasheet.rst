@@ -5,7 +5,7 @@ kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the 
 
 The window between the two edges steers a cascoded 100 uA differential current into two 3.3 pF holding capacitors. The holding capacitors are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge lands on the feedback capacitors whatever the wiring on their top plates carries. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the OTA output. The raw code carries a pedestal and a slope that move with process, supply and temperature, so every code is corrected with two characterisation frames, which send known delays from the chip's ring through the same edge path (see `Correction`_).
 
-Every figure in this datasheet comes from the run named beside it. Most come from the signoff run of the ``.ci/run`` on a clean clone of c1202ae, and each one says whether it was simulated on the schematic, on the extracted integrator core (tac_core, with the other blocks on their schematics) or on the model.
+Every figure in this datasheet comes from the run named beside it. Most come from the signoff run of the ``.ci/run`` on a clean clone of 2ad9fdf, and each one says whether it was simulated on the schematic, on the extracted integrator core (tac_core, with the other blocks on their schematics) or on the model.
 
 Pins
 ----
@@ -94,7 +94,7 @@ For example, a read whose clk reaches the pin 20 ns after arm rises, with q1 fal
 Correction
 ----------
 
-The raw code is the interval times a slope plus a pedestal, and both move with the corner. A zero interval reads 53 to 100 over the corners (zero bench, extracted core, ``.ci/run`` on a clean clone of c1202ae). We take two characterisation frames through the same edge path as the Q event and correct every later code with them:
+The raw code is the interval times a slope plus a pedestal, and both move with the corner. A zero interval reads 55 to 98 over the corners (zero bench, extracted core, ``.ci/run`` on a clean clone of 2ad9fdf). We take two characterisation frames through the same edge path as the Q event and correct every later code with them:
 
 1. Set mode to 01 (offset). clk_off drives the clk path and clk_offd the Q path with no delay between them, which gives the offset code of a zero interval.
 2. Set mode to 10 (slope). clk_offd now follows clk_off by the ring's 1.6 ns, which gives the slope code.
@@ -102,7 +102,7 @@ The raw code is the interval times a slope plus a pedestal, and both move with t
 
 The characterisation edges cross the same mux, XOR and capture cells as q1 and q2, with the Q event's polarity. clk_off and clk_offd must reach their pins with the edge rates of clk and of the Q event, because a slower edge is caught later and the correction removes only what the two paths share. One offset and slope pair is therefore needed for each selq and qrise setting, at each supply setting, and again whenever the die temperature has moved since the last pair. ``tcl/correct.tcl`` (package ``kagtac::correct``) does the arithmetic and is covered by ``tests/correct.test``. The correction trusts the ring's delay, so any error in the 1.6 ns scales every result by the same fraction. For example, a ring 16 ps long reads every interval 1 % short.
 
-As a worked example we take the measure bench at tt (extracted core, ``.ci/run`` on a clean clone of c1202ae). The offset frame read 69 and the slope frame 694, so the step is 1600 / (694 - 69) = 2.560 ps. The 1.0 ns frame read 460, which corrects to (460 - 69) x 2.56 = 1000.96 ps, and the 0.5 ns frame read 268, which corrects to 509.44 ps. That 9.44 ps is the largest error at tt over the five judged intervals. In Tcl:
+As a worked example we take the measure bench at tt (extracted core, ``.ci/run`` on a clean clone of 2ad9fdf). The offset frame read 69 and the slope frame 694, so the step is 1600 / (694 - 69) = 2.560 ps. The 1.0 ns frame read 460, which corrects to (460 - 69) x 2.56 = 1000.96 ps, and the 0.5 ns frame read 268, which corrects to 509.44 ps. That 9.44 ps is the largest error at tt over the five judged intervals. In Tcl:
 
 .. code-block:: tcl
 
@@ -118,7 +118,7 @@ The raw codes of every frame at the four corners are below. The interval is the 
 
 .. figure:: transfer.png
 
-   Raw code against interval at the four corners, measure bench, extracted core, ``.ci/run`` on a clean clone of c1202ae. Squares are the offset and slope characterisation frames.
+   Raw code against interval at the four corners, measure bench, extracted core, ``.ci/run`` on a clean clone of 2ad9fdf. Squares are the offset and slope characterisation frames.
 
 .. figure:: error.png
 
@@ -193,7 +193,7 @@ ngspice has no periodic noise analysis, so the timing noise is an estimate. The 
 
 .. figure:: noise.png
 
-   Timing noise budget at 2 ns and tt, noise bench, schematic, ``.ci/run`` on a clean clone of c1202ae. The dashed line is the 2 ps rms limit.
+   Timing noise budget at 2 ns and tt, noise bench, schematic, ``.ci/run`` on a clean clone of 2ad9fdf. The dashed line is the 2 ps rms limit.
 
 References
 ----------
@@ -212,9 +212,9 @@ The code slope is I / (C_F vref), with I set by iref, so both references scale t
      - From the chip's bias generator, with an output resistance of 100 Mohm or more. The macro draws its 100 uA source and sink currents from it through mirrors with a low-pass filter near 400 kHz on the gate lines.
    * - vref
      - 0.40 V
-     - From the chip's reference with a source resistance of 300 ohm or less. The macro carries 9.6 pF of decoupling on the pin. At tt the pin draws 1.45 uA on average (measure bench, extracted core).
+     - From the chip's reference with a source resistance of 300 ohm or less. The macro carries 9.6 pF of decoupling on the pin. At tt the pin draws 1.51 uA on average (measure bench, extracted core).
 
-With a 300 ohm source, vref sags by at most 0.0184 mV at the comparisons (adc bench, schematic, ``vref_droop`` row), against a quarter LSB of 0.2 mV. With iref 1 % high and vref 1 % low at ff_cold, the highest slope, a 2.0 ns interval reads 962 (range bench, extracted core, ``range_references`` row), below full scale. Both figures come from the ``.ci/run`` on a clean clone of c1202ae.
+With a 300 ohm source, vref sags by at most 0.0184 mV at the comparisons (adc bench, schematic, ``vref_droop`` row), against a quarter LSB of 0.2 mV. With iref 1 % high and vref 1 % low at ff_cold, the highest slope, a 2.0 ns interval reads 964 (range bench, extracted core, ``range_references`` row), below full scale. Both figures come from the ``.ci/run`` on a clean clone of 2ad9fdf.
 
 Special cases
 -------------
@@ -252,7 +252,7 @@ While rst_n is low the integrator stays in reset and auto-zero, arm and valid st
 Layout
 ------
 
-The integrator core (tac_core) is drawn in Magic from the kit's device generators and measures about 543 by 245 um. In the ``.ci/run`` on a clean clone of c1202ae it passed the kit's KLayout DRC (antenna rules are not run) and LVS with 152 devices and 25 ports, and its extracted wiring carries 2778 fF. The rest of the macro (bias, edge path, DAC, comparator and logic) is not drawn yet, and the macro has no LEF or Liberty view for the chip's flow.
+The integrator core (tac_core) is drawn in Magic from the kit's device generators and measures about 543 by 245 um. In the ``.ci/run`` on a clean clone of 2ad9fdf it passed the kit's KLayout DRC (antenna rules are not run) and LVS with 162 devices and 25 ports, and its extracted wiring carries 2888 fF. The rest of the macro (bias, edge path, DAC, comparator and logic) is not drawn yet, and the macro has no LEF or Liberty view for the chip's flow.
 
 .. figure:: tac_core_layout.png
 
@@ -270,15 +270,14 @@ The SAR logic passes its self-checking bench around the model (300 frames with r
 Not yet met
 -----------
 
-These items stand in ``signoff/pending``. Their figures come from the ``.ci/run`` on a clean clone of c1202ae unless another run is named.
+These items stand in ``signoff/pending``. Their figures come from the ``.ci/run`` on a clean clone of 2ad9fdf unless another run is named.
 
-- The integrator does not settle to 0.5 LSB at ss_hot. It moves 2.966 LSB over the last cycle before the sample in the measure bench and 3.47 LSB in the core bench (both extracted core). The error row is measured on the same frames and still reads 11.07 ps at ss_hot.
+- The integrator does not settle to 0.5 LSB at ss_hot. It moves 3.014 LSB over the last cycle before the sample in the measure bench and 3.47 LSB in the core bench (both extracted core). The error row is measured on the same frames and still reads 13.04 ps at ss_hot.
 - The timing noise estimate reads 2.049 ps rms at tt against 2 ps (noise bench, schematic).
-- 100 fF on both switch nodes (the node between each pair's steering switches) moves the 1 ns code by 6.008 ps at tt against 5 ps (parasitic bench, extracted core). As a window opens, each H switch's gate charge steps its switch level (vswp by 6.1 mV and vswn by -4.5 mV at tt, edges bench, schematic), and the node follows that step through the window.
-- The offset frame reads -7.072, -5.03, -1.341 and -4.173 LSB at tt, ss_hot, ss_cold and ff_cold against the line through the 0.5 and 1.0 ns frames, where 2 LSB is allowed (measure bench, extracted core). The steering pair's own transient at opening has not settled when a zero-interval window closes. The error row includes this offset.
-- The corrected error misses the 10 ps stretch goal at ss_hot (11.07 ps). The stretch goal gates nothing.
+- The offset frame reads -6.565, -5.124, -2.266 and -3.557 LSB at tt, ss_hot, ss_cold and ff_cold against the line through the 0.5 and 1.0 ns frames, where 2 LSB is allowed (measure bench, extracted core). The steering pair's own transient at opening has not settled when a zero-interval window closes. The error row includes this offset. At ss_cold the figure moves by about 0.6 LSB either way with the pattern of time steps in the simulation (-1.27 to -2.56 LSB over four settings).
+- The corrected error misses the 10 ps stretch goal at ss_hot (13.04 ps). The stretch goal gates nothing.
 - The loop, noise, source and edges benches build their circuits from the core's cells and run on the cell schematics, because the extracted core has no port at the nodes that they probe.
-- Over the 16 mismatch samples at tt the output common mode at the end of reset spreads from -15.66 to 17.63 mV around vcm (zero bench, extracted core). At +9.8 mV the sink's switch-node step reads 1.62 mV against 1 mV (source bench, schematic).
+- Over the 16 mismatch samples at tt the output common mode at the end of reset spreads from -18.84 to 3.364 mV around vcm (zero bench, extracted core). At +9.8 mV the sink's switch-node step reads 1.62 mV against 1 mV (source bench, schematic).
 - Outside the locked corners, at ss, 1.08 V and 125 C with best-case MIM and rppd, a zero interval opens no full window and reads code 0 (``make crossings``, schematic). The switch-node steps have not been run again at the crossings since the dump regulator went in.
-- The frame benches sit close to ngspice's "timestep too small" stop, and the frame rig carries 0.5 fF and 1 Tohm from every node to ground so that they run through. At tt this moves the sampled outputs by 3 to 6 LSB, mostly alike in every frame, so the correction removes most of it.
-- ``make check`` took 296 CPU minutes and 55 minutes of wall time on 8 cores against a budget of 150 CPU minutes, and each measure corner takes 19 to 21 minutes of wall time against a plan of 15 CPU minutes. On 2 cores it would take about 150 minutes.
+- The frame benches had stopped with ngspice's "timestep too small" when a long time step fell into the comparator's regeneration. The frame rig holds the step near 0.2 ns while the comparator decides, and carries 0.5 fF and 1 Tohm from every node to ground. The 0.5 fF moves the sampled outputs at tt by 3 to 6 LSB, mostly alike in every frame, so the correction removes most of it. How much margin the step guard leaves is known only from the runs made with it.
+- ``make check`` took 252 CPU minutes and 46 minutes of wall time on 8 cores against a budget of 150 CPU minutes, and each measure corner took 16 to 18 minutes of wall time against a plan of 15 CPU minutes. On 2 cores it would take about 126 minutes.

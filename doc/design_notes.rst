@@ -237,7 +237,7 @@ With the drivers drawn at the pairs, the measure bench at ss_cold stopped the sa
 
 The stop was then traced on the measure deck that stopped at ss_hot at 4.92 us (the core with ``rail_comp`` at 112 and 92 fF, see "Switch nodes under added wiring"; plain ngspice on the deck that ``signoff sim`` prepared, every node saved from 4.90 us). The last accepted steps were 0.42, 0.83 and 0.53 ns long, taken while the latch had just begun to regenerate (oa and ob at 0.16 and 0.19 V, pa and pb at 0.58 and 0.62 V). The next step failed Newton, and so did every retry down to 1.25e-20 s, 1,313 iterations at that timepoint; after the stop every device current and node voltage reads NaN, and ngspice names no node ("cause unrecorded"). The same deck with one added breakpoint, a corner in the vref source 10 ps after the last accepted point or at 4.92195 us, so that no node is added, ran through both times. Inside the regenerations that completed, the steps were 0.1 to 0.5 ns. So a long step into the regeneration can fail Newton, and the shorter retries from that point then fail too. Why the retries do not recover was not traced in ngspice.
 
-The frame rig therefore carries a step guard: while the comparator is clocked (clkb low) and its latch is unresolved (oa and ob less than half a supply apart), a 1 pF dummy capacitor follows a 200 MHz sine, so the truncation-error control holds the step near 0.2 ns there (0.22 ns at reltol 5e-4 and 0.27 ns at 1e-3 in a deck of the guard alone). It reads clkb, oa and ob and loads no node of the macro, and it is idle for the rest of the frame. With it the two decks that had stopped, the measure bench at ss_hot above and the parasitic bench at tt with 107 and 88 fF, ran through (plain ngspice on their decks). Whether other regenerations keep enough margin at 0.2 ns is not known beyond the runs made since.
+The frame rig therefore carries a step guard: while the comparator is clocked (clkb low) and its latch is unresolved (oa and ob less than half a supply apart), a 1 pF dummy capacitor follows a 200 MHz sine, so the truncation-error control holds the step near 0.2 ns there (0.22 ns at reltol 5e-4 and 0.27 ns at 1e-3 in a deck of the guard alone). It reads clkb, oa and ob and loads no node of the macro, and it is idle for the rest of the frame. With it the two decks that had stopped, the measure bench at ss_hot above and the parasitic bench at tt with 107 and 88 fF, ran through (plain ngspice on their decks). In the ``.ci/run`` on a clean clone of 2ad9fdf every frame bench ran through at every corner and mismatch sample, and so did the model bench's whole-converter frames, and the whole run took 252 CPU minutes against 296 on c1202ae. Whether other regenerations keep enough margin at 0.2 ns is not known beyond the runs made since.
 
 Integrator core layout
 ----------------------
@@ -634,7 +634,7 @@ A compensation that moves the level in step with the H gate holds xp and xn flat
 
 The 107 and 88 fF version went into the clean-clone ``.ci/run`` of 4c18a22, where the parasitic bench stopped at tt; on ``signoff sim`` runs of the same netlist the measure bench had read the offset frame at -6.628, -5.396, -1.265 and -3.916 LSB against its line at tt, ss_hot, ss_cold and ff_cold (-7.072, -5.03, -1.341 and -4.173 without the cell) and the error after correction at 9.44, 13.04, 7.735 and 7.714 ps (9.44, 11.07, 7.749 and 8.683). A stop is a failed check, so the cell is not in the core, the core is as it was before, and the parasitic row stays listed at 6.0 ps. The cell's schematic and layout script are in 4c18a22 (``cells/rail_comp.sch``, ``layout/rail_comp.tcl``), drawn right of isrc_n with its inputs on the wpd and wnd lines, which it lengthened by about 110 and 40 um (22 and 16 fF). Bringing it back needed the frame benches to run through first.
 
-With the step guard in the frame rig (see "Frame benches close to a timestep stop") the 107 and 88 fF cell is back in the core as drawn in 4c18a22, and the edges bench runs at reltol 1e-5 again. The parasitic bench reads 3.913 ps at tt, and the measure bench ran through at all four corners. The guard itself moves the frame benches' figures, so the table compares both cores with it (``signoff sim`` of the measure bench, extracted core; the first column is the ``.ci/run`` on a clean clone of c1202ae). Each cell gives the offset frame against its line in LSB, then the error after correction in ps.
+With the step guard in the frame rig (see "Frame benches close to a timestep stop") the 107 and 88 fF cell is back in the core as drawn in 4c18a22, and the edges bench runs at reltol 1e-5 again. The parasitic bench reads 3.913 ps at tt, and the measure bench ran through at all four corners; the ``.ci/run`` on a clean clone of 2ad9fdf gave the same figures. The guard itself moves the frame benches' figures, so the table compares both cores with it (``signoff sim`` of the measure bench, extracted core; the first column is the ``.ci/run`` on a clean clone of c1202ae). Each cell gives the offset frame against its line in LSB, then the error after correction in ps.
 
 .. list-table::
    :header-rows: 1

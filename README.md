@@ -2,7 +2,7 @@
 
 kagtac is a time-to-digital converter hard macro on IHP SG13G2. It measures the read access time of a register file, the interval from a rising CLK to the selected Q event, over 0 to 2 ns and returns a 10-bit code with a 2.5 ps nominal step. It runs from 1.08 to 1.32 V and from -40 to 125 C, one conversion every microsecond.
 
-A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches sits at the same level whichever branch carries the current. As a window opens, each H switch's gate charge steps its switch level through the driver, and `rail_comp` takes that charge back through a cap_cmim once the pair has switched, so in the window each level sits within 1 mV of its level before it (vswp -0.52 to +0.18 mV and vswn +0.29 to +0.91 mV over the four corners, edges bench, schematic, CILABEL; without the cell +6.1 and -4.5 mV at tt in the `.ci/run` on a clean clone of c1202ae). The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 53 to 100 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of c1202ae). Offset and slope characterisation frames give a two-point correction, done in Tcl.
+A cascoded differential current source (100 uA) is steered into two 3.3 pF cap_cmim holding capacitors for exactly the window between the two edges. The holding capacitors, with all the wiring on their top plates, are then discharged into the virtual grounds of a fully differential folded-cascode OTA, so the charge I T lands on the 0.635 pF feedback capacitors whatever the routing capacitance is. A 10-bit SAR ADC with bottom-plate sampling and a StrongARM comparator digitises the result. The edge path delays the Q event by about 265 ps at tt (an rppd and cap_cmim delay; the CLK path carries a copy of the skew's inverters), so even a zero interval reaches the steering switches as a clean pulse. Outside the window both currents go to one dump node, which a shunt regulator holds at vcm, the level of the holding capacitors, so the node between the steering switches sits at the same level whichever branch carries the current. As a window opens, each H switch's gate charge steps its switch level through the driver, and `rail_comp` takes that charge back through a cap_cmim once the pair has switched, so in the window each level sits within 1 mV of its level before it (vswp -0.52 to +0.18 mV and vswn +0.29 to +0.91 mV over the four corners, edges bench, schematic, `.ci/run` on a clean clone of 2ad9fdf; without the cell +6.1 and -4.5 mV at tt in the `.ci/run` on a clean clone of c1202ae). The switch drivers sit at their pairs, and every pair gate is two stages after the edge path's window gates, so the source and sink pairs switch together. In reset the CMFB refresh capacitors toggle in every cclk cycle, which holds the output common mode, and with it the level left on C_H, at vcm. C_pre steps the output to 40 LSB below code 0, and a zero interval reads 55 to 98 codes over the corners on the extracted core (zero bench, `.ci/run` on a clean clone of 2ad9fdf). Offset and slope characterisation frames give a two-point correction, done in Tcl.
 
 ## Block diagram
 
@@ -52,35 +52,35 @@ A frame is 16 cclk cycles. arm is high in cycle 0, the integrator transfers in c
 
 ## Results
 
-The figures come from one `make check` run, the `.ci/run` on a clean clone of c1202ae (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. The model bench compares the model, whose parameters come from block runs on the extracted core, with one whole-converter frame on the extracted core, and its INL figure is the model's alone. The logic figures come from RTL simulation in Icarus and the flow figures from the routed SAR logic. A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree. Every analog figure of this run equals that of the previous clean-clone run on 799741e except the parasitic row's, because no circuit or other bench that they come from has changed since; the parasitic bench now loads the extracted switch nodes.
+The figures come from one `make check` run, the `.ci/run` on a clean clone of 2ad9fdf (`signoff run` on `signoff/kagtac.toml` and `signoff/tac_core.toml`). The frame benches (measure, zero, range, parasitic) and the core bench simulate the extracted integrator core, with the other blocks (bias, edge path, DAC, comparator, logic drivers) on their schematics, and their view reads "extracted". The loop, noise, source and edges benches build their circuits from the core's cells one by one and run on the cell schematics. The model bench compares the model, whose parameters come from block runs on the extracted core, with one whole-converter frame on the extracted core, and its INL figure is the model's alone. The logic figures come from RTL simulation in Icarus and the flow figures from the routed SAR logic. A dash marks a corner at which the row is not run, and rows marked pending are on the list in `signoff/pending`. `scripts/datasheet.py` writes the tables below and the characteristics table of the datasheet (`doc/datasheet.rst`) from the same run, so the two agree. Against the previous clean-clone run on c1202ae, rail_comp is in the core, so every bench on the extracted core (the frame benches, the core bench and the model's whole-converter frame) simulates it; the frame benches and the model's frame carry the step guard, which changes their time steps while the comparator decides; and the edges bench builds the cell in and runs at reltol 1e-5. The loop, noise and source benches and the logic and flow figures come from unchanged circuits and decks.
 
 <!-- results: written by scripts/datasheet.py -->
 
-Figures from .ci/run on a clean clone of c1202ae.
+Figures from .ci/run on a clean clone of 2ad9fdf.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench (view) | Status |
 |---|---|---|---|---|---|---|---|
-| largest error after two-point correction at five intervals from 100 ps to 1.8 ns, extracted core | at most 20 ps | 9.44 | 11.07 | 7.749 | 8.683 | measure (extracted) | met |
-| the same error, stretch goal | at most 10 ps | 9.44 | 11.07 | 7.749 | 8.683 | measure (extracted) | missed, stretch |
+| largest error after two-point correction at five intervals from 100 ps to 1.8 ns, extracted core | at most 20 ps | 9.44 | 13.04 | 8.824 | 7.714 | measure (extracted) | met |
+| the same error, stretch goal | at most 10 ps | 9.44 | 13.04 | 8.824 | 7.714 | measure (extracted) | missed, stretch |
 | code step from the offset and slope characterisation frames, nominal 2.5 ps | 2.375 to 2.625 ps | 2.56 | - | - | - | measure (extracted) | met |
-| raw code for a 2.0 ns interval stays below full scale | at most 1022 LSB | 850 | 775 | 778 | 943 | measure (extracted) | met |
-| change of the 1 ns result when 100 fF is added at the node between the steering switches | at most 5 ps | 6.008 | - | - | - | parasitic (extracted) | missed, pending |
+| raw code for a 2.0 ns interval stays below full scale | at most 1022 LSB | 850 | 774 | 778 | 946 | measure (extracted) | met |
+| change of the 1 ns result when 100 fF is added at the node between the steering switches | at most 5 ps | 3.913 | - | - | - | parasitic (extracted) | met |
 | frames at 1 MS/s with a 16 MHz conversion clock that give no valid code | at most 0 frames | 0 | 0 | 0 | 0 | measure (extracted) | met |
-| integrator settling error at the first comparison | at most 0.5 LSB | 0.2697 | 2.966 | 0.4589 | 0.06771 | measure (extracted) | missed, pending |
-| mean power from every supply and reference pin at 1 MS/s | at most 1000 uW | 820 | - | - | - | measure (extracted) | met |
+| integrator settling error at the first comparison | at most 0.5 LSB | 0.3009 | 3.014 | 0.4927 | 0.07974 | measure (extracted) | missed, pending |
+| mean power from every supply and reference pin at 1 MS/s | at most 1000 uW | 820.6 | - | - | - | measure (extracted) | met |
 | OTA differential loop phase margin in the transfer phase | at least 60 deg | 103.2 | 110.6 | 117.4 | 97.86 | loop (schematic) | met |
 | OTA common-mode feedback loop phase margin in the transfer phase | at least 60 deg | 100.7 | 104.4 | 102.6 | 93.19 | loop (schematic) | met |
-| raw code at zero interval | 16 to 120 LSB | 69 | 85 | 100 | 53 | zero (extracted) | met |
-| raw code at zero interval, every fixed-seed mismatch sample | 16 to 120 LSB | 59 to 80 | - | - | - | zero (extracted) | met |
+| raw code at zero interval | 16 to 120 LSB | 69 | 84 | 98 | 55 | zero (extracted) | met |
+| raw code at zero interval, every fixed-seed mismatch sample | 16 to 120 LSB | 59 to 79 | - | - | - | zero (extracted) | met |
 | input-referred timing noise at a 2 ns interval, estimated from .noise and kT/C | at most 2 ps rms | 2.049 | - | - | - | noise (schematic) | missed, pending |
-| model code against transistor code for a 1 ns interval | at most 3 LSB | 0 | 2 | 3 | 1 | model (model against extracted) | met |
-| model INL over a full ramp | at most 1 LSB | 0.547 | 0.85 | 0.569 | 0.707 | model (model) | met, stretch |
+| model code against transistor code for a 1 ns interval | at most 3 LSB | 1 | 3 | 3 | 1 | model (model against extracted) | met |
+| model INL over a full ramp | at most 1 LSB | 0.305 | 0.394 | 0.339 | 0.312 | model (model) | met, stretch |
 | failed checks in the self-checking SAR logic bench | at most 0 checks | 0 | - | - | - | logic (RTL in Icarus) | met |
 | outputs that are unknown after reset | at most 0 outputs | 0 | - | - | - | logic (RTL in Icarus) | met |
 | routing and design-rule violations left by the stock flow | at most 0 violations | 0 | - | - | - | flow (routed logic) | met |
 | worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.306 | - | - | - | flow (routed logic) | met |
 | worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.07 | - | - | - | flow (routed logic) | met |
-| integrator output move over the last conversion-clock cycle before the DAC samples, after a 2 ns window, on the extracted core with its bias and phase drivers | at most 0.5 LSB | 0.21 | 3.47 | 0.4689 | 0.0544 | core (extracted) | missed, pending |
+| integrator output move over the last conversion-clock cycle before the DAC samples, after a 2 ns window, on the extracted core with its bias and phase drivers | at most 0.5 LSB | 0.2011 | 3.473 | 0.4634 | 0.06451 | core (extracted) | missed, pending |
 
 The project's own rows:
 
@@ -89,26 +89,26 @@ The project's own rows:
 | step of the source's switch node when the current moves from C_H to the dump | at most 1 mV | 0.5455 | - | - | - | source (schematic) | met |
 | step of the sink's switch node when the current moves from C_H to the dump | at most 1 mV | 0.9381 | - | - | - | source (schematic) | met |
 | phase margin of the regulator that holds both dumps at vcm, with both currents in the dump | at least 60 deg | 71.23 | 72.07 | 65.14 | 70.84 | source (schematic) | met |
-| each 100 fF load of the parasitic bench sits at its switch node's level before the loaded frame, so it hangs on the extracted net | at most 5 mV | 0.0586 | - | - | - | parasitic (extracted) | met |
+| each 100 fF load of the parasitic bench sits at its switch node's level before the loaded frame, so it hangs on the extracted net | at most 5 mV | 0.059 | - | - | - | parasitic (extracted) | met |
 | code of a frame with clk and no Q event: the window is still open when arm falls | at least 1023 LSB | 1023 | - | - | - | parasitic (extracted) | met |
 | code of a frame with a Q event and no clk: no window opens | at most 0 LSB | 0 | - | - | - | parasitic (extracted) | met |
-| window error with CLK high for only 0.4 ns and Q at 1.8 ns: the window follows edges, not levels | -5 to 5 ps | -3.118 | -1.046 | 0.1199 | -1.887 | edges (schematic) | met |
-| window error with a 400 MHz CLK running through arm: later CLK edges do not reopen the window | -5 to 5 ps | -3.352 | -4.783 | -1.977 | -4.041 | edges (schematic) | met |
-| a window opened by a late CLK is still open when arm falls, so the frame reads overrange | at least 0 ps | 543.6 | 868.3 | 871.3 | 354.9 | edges (schematic) | met |
-| a window with no Q event is still open when arm falls, so the frame reads overrange | at least 0 ps | 558 | 901.1 | 905.7 | 366.3 | edges (schematic) | met |
-| a zero interval reaches both switch pairs as one full-swing window of the skew's width | 150 to 450 ps | 259.8 | 357.3 | 413.5 | 176.7 | edges (schematic) | met |
-| time between the source and sink H gates crossing mid-swing, at the opening and the closing of a zero interval and of 1.6 ns | at most 10 ps | 2.723 | 7.812 | 8.507 | 4.919 | edges (schematic) | met |
+| window error with CLK high for only 0.4 ns and Q at 1.8 ns: the window follows edges, not levels | -5 to 5 ps | -2.524 | -2.719 | -1.32 | -2.57 | edges (schematic) | met |
+| window error with a 400 MHz CLK running through arm: later CLK edges do not reopen the window | -5 to 5 ps | -3.683 | -4.219 | -2.463 | -3.227 | edges (schematic) | met |
+| a window opened by a late CLK is still open when arm falls, so the frame reads overrange | at least 0 ps | 541.4 | 864.3 | 867.7 | 353.6 | edges (schematic) | met |
+| a window with no Q event is still open when arm falls, so the frame reads overrange | at least 0 ps | 556 | 897.6 | 901.1 | 364.9 | edges (schematic) | met |
+| a zero interval reaches both switch pairs as one full-swing window of the skew's width | 150 to 450 ps | 261.3 | 360.8 | 416.5 | 178 | edges (schematic) | met |
+| time between the source and sink H gates crossing mid-swing, at the opening and the closing of a zero interval and of 1.6 ns | at most 10 ps | 1.162 | 5.752 | 5.874 | 5.696 | edges (schematic) | met |
 | control edges more than 2 ns away from their place in the frame | at most 0 edges | 0 | 0 | 0 | 0 | sequence (schematic) | met |
 | vref below 0.40 V at the comparisons after a full trial code, fed through 300 ohm: at most a quarter LSB of the trial | at most 0.2 mV | 0.0129 | 0.0184 | 0.0126 | 0.0095 | adc (schematic) | met |
-| sampled output of the offset frame, a zero interval, against the line through the 0.5 and 1.0 ns frames | -2 to 2 LSB | -7.072 | -5.03 | -1.341 | -4.173 | measure (extracted) | missed, pending |
-| raw code for a 2.0 ns interval stays below full scale with both references at their worst | at most 1022 LSB | - | - | - | 962 | range (extracted) | met |
+| sampled output of the offset frame, a zero interval, against the line through the 0.5 and 1.0 ns frames | -2 to 2 LSB | -6.565 | -5.124 | -2.266 | -3.557 | measure (extracted) | missed, pending |
+| raw code for a 2.0 ns interval stays below full scale with both references at their worst | at most 1022 LSB | - | - | - | 964 | range (extracted) | met |
 
 Figures that the benches print beside their rows:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench (view) |
 |---|---|---|---|---|---|
 | CMFB phase margin in reset (deg) | 125.1 | 130.6 | 127.6 | 114.8 | loop (schematic) |
-| output common mode against vcm at the end of reset, 16 mismatch samples (mV) | -15.66 to 17.63 | - | - | - | zero (extracted) |
+| output common mode against vcm at the end of reset, 16 mismatch samples (mV) | -18.84 to 3.364 | - | - | - | zero (extracted) |
 
 <!-- end of results -->
 
@@ -128,7 +128,7 @@ The `logic` bench (`rtl/tb/`) drives the model through 300 frames with random in
 
 ## Layout
 
-The integrator core (tac_core) is drawn in Magic by `layout/tac_core.tcl` and one script per cell, which place the kit's device generators and draw the straps net by net. C_H+ and C_H- are one common-centroid array of 23.45 um units with a ring of dummies, C_F and C_pre of both halves share one array of 5.6 um units with dummies, the OTA's input pair, the regulator's pair and the mirrors are interdigitated with dummies at the ends, and each pair's drivers sit directly above it, and rail_comp sits right of isrc_n. The core measures about 543 by 245 um and passes the kit's KLayout DRC and LVS (`signoff run signoff/tac_core.toml`). `scripts/layout_png.py` renders the picture below from `build/layout/tac_core.gds`.
+The integrator core (tac_core) is drawn in Magic by `layout/tac_core.tcl` and one script per cell, which place the kit's device generators and draw the straps net by net. C_H+ and C_H- are one common-centroid array of 23.45 um units with a ring of dummies, C_F and C_pre of both halves share one array of 5.6 um units with dummies, the OTA's input pair, the regulator's pair and the mirrors are interdigitated with dummies at the ends, each pair's drivers sit directly above it, and rail_comp sits right of isrc_n. The core measures about 543 by 245 um and passes the kit's KLayout DRC and LVS (`signoff run signoff/tac_core.toml`). `scripts/layout_png.py` renders the picture below from `build/layout/tac_core.gds`.
 
 ![tac_core layout](doc/tac_core_layout.png)
 
@@ -138,7 +138,7 @@ The main job runs the measure bench at the typical corner and prints the raw cod
 
     make && signoff sim signoff/kagtac.toml measure --corner tt
 
-It takes 20 to 25 minutes of wall time at each corner on the extracted core, against a plan of 15 CPU minutes.
+It took 16 to 18 minutes of wall time at each corner on the extracted core in the `.ci/run` on a clean clone of 2ad9fdf, against a plan of 15 CPU minutes.
 
 The model bench, the logic bench and the flow run the same way, one corner at a time for the model (about 8 CPU minutes a corner) and once for the logic and the flow (about 1 second and 4 CPU minutes):
 
@@ -150,14 +150,14 @@ The tests build everything, run the tcltest cases and then `signoff run` on ever
 
     make check
 
-In `.ci/run` on a clean clone with 8 cores (c1202ae), the whole of `make check` took 55 minutes of wall time and 296 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. The run on 799741e took 292 CPU minutes, 130 more than the run on 6a4b84c. The model bench and the model fault take 8 to 9 minutes a corner each and the flow about 4 CPU minutes, which makes about 72, and the rest of the rise has not been traced. On 2 cores the run would take about 150 minutes, over the 120 at which such a machine stops CI. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
+In `.ci/run` on a clean clone with 8 cores (2ad9fdf), the whole of `make check` took 46 minutes of wall time and 252 CPU minutes (user time), against a budget of 150 CPU minutes, and ended SIGNOFF OPEN for both configurations. The figures in the tables above came out of that run. The run on c1202ae, without rail_comp and the step guard, took 296 CPU minutes, with each measure corner at 19 to 21 minutes of wall time against 16 to 18 minutes now; which of the two changes saved the time was not measured. The run on 6a4b84c took 162. The model bench and the model fault take 8 to 9 minutes a corner each and the flow about 4 CPU minutes, which makes about 72, and the rest of the rise since 6a4b84c has not been traced. On 2 cores the run would take about 126 minutes, over the 120 at which such a machine stops CI. The design notes ("What a frame costs on the extracted core") show why the budget cannot be met by tuning the benches or the simulator while the frame benches simulate whole frames of the whole converter on transistors.
 
 The results tables above, the datasheet's tables and its plots are written by `scripts/datasheet.py` from the `build/signoff` folder of a run, after `make`, with a label that names the run. It needs matplotlib, which the build does not install:
 
     python3 -m venv /tmp/venv && /tmp/venv/bin/pip install matplotlib
     /tmp/venv/bin/python scripts/datasheet.py build/signoff "make check on COMMIT"
 
-The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of c1202ae, with that run as the label.
+The committed tables were written from the `build/signoff` folder of the `.ci/run` on a clean clone of 2ad9fdf, with that run as the label.
 
 Two longer runs have their own targets and configurations outside `signoff/`, so CI does not run them: `make q2` repeats the measure bench with q2 rising at tt (about 15 CPU minutes), and `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges.
 

@@ -70,7 +70,6 @@ cl0 code0 0 10f
 clv valid 0 10f
 cla arm 0 10f
 
-
 * Step guard. A time step of 0.5 to 1 ns into the comparator's regeneration can fail
 * Newton, and every shorter retry from that point then failed too, which ended runs with
 * "timestep too small" (design notes, "Frame benches close to a timestep stop"). While

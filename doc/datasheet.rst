@@ -274,7 +274,7 @@ These items stand in ``signoff/pending``. Their figures come from the ``.ci/run`
 
 - The integrator does not settle to 0.5 LSB at ss_hot. It moves 3.014 LSB over the last cycle before the sample in the measure bench and 3.47 LSB in the core bench (both extracted core). The error row is measured on the same frames and still reads 13.04 ps at ss_hot.
 - The timing noise estimate reads 2.049 ps rms at tt against 2 ps (noise bench, schematic).
-- The offset frame reads -6.565, -5.124, -2.266 and -3.557 LSB at tt, ss_hot, ss_cold and ff_cold against the line through the 0.5 and 1.0 ns frames, where 2 LSB is allowed (measure bench, extracted core). The steering pair's own transient at opening has not settled when a zero-interval window closes. The error row includes this offset. At ss_cold the figure moves by about 0.6 LSB either way with the pattern of time steps in the simulation (-1.27 to -2.56 LSB over four settings).
+- The offset frame reads -6.565, -5.124, -2.266 and -3.557 LSB at tt, ss_hot, ss_cold and ff_cold against the line through the 0.5 and 1.0 ns frames, where 2 LSB is allowed (measure bench, extracted core). The steering pair's own transient at opening has not settled when a zero-interval window closes. The error row includes this offset. At ss_cold the figure moves by about 0.6 LSB either way with the pattern of time steps in the simulation (-1.27 to -2.56 LSB over four settings, ``signoff sim`` runs of the measure bench, extracted core, in the design notes).
 - The corrected error misses the 10 ps stretch goal at ss_hot (13.04 ps). The stretch goal gates nothing.
 - The loop, noise, source and edges benches build their circuits from the core's cells and run on the cell schematics, because the extracted core has no port at the nodes that they probe.
 - Over the 16 mismatch samples at tt the output common mode at the end of reset spreads from -18.84 to 3.364 mV around vcm (zero bench, extracted core). At +9.8 mV the sink's switch-node step reads 1.62 mV against 1 mV (source bench, schematic).

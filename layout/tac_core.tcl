@@ -33,8 +33,8 @@ load tac_core
 
 # Placement: the integrator at the origin, the current sources with the dump
 # regulator between them above its C_H array, the switch-level compensation
-# right of the sink, a channel of Metal3 lines above them, and the OTA right of the integrator with its inputs level with
-# the axis. The sources and the regulator sit at heights that put their dump
+# right of the sink, a channel of Metal3 lines above them, and the OTA right of
+# the integrator with its inputs level with the axis. The sources and the regulator sit at heights that put their dump
 # pins on one line.
 lassign $otapin(inp) x1 y1 x2 y2
 lassign $otapin(inn) x1 low x2 high
